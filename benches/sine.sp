@@ -4,6 +4,10 @@ fretrace sine capture, whole macro on transistors with the sequencer in d_cosim
 .param vrefm_dc=0.2 vspan=0.2 crest_lsb=140.5 amplitude=0.03
 .param vcrest={vrefm_dc + crest_lsb*vspan/256}
 
+* largest time step, halved in the convergence run
+.param step_scale=1
+.csparam step_scale={step_scale}
+
 .include $ROOT/spice/ft_core.spice
 
 .options klu
@@ -75,8 +79,9 @@ let code = 37
 let crest = 140.5
 
 * place the crest at the sampling instant of the code, from replica B's edge once locked
+let tstep = 100p*step_scale
 stop when time = 1.64u
-tran 100p 2.3u
+tran $&tstep 2.3u
 let half = v(vdd)[0] / 2
 meas tran fb_edge when v(xcore.fb)=$&half rise=last from=1.50u to=1.64u
 meas tran fa_edge when v(xcore.fa)=$&half rise=last from=1.50u to=1.64u
@@ -88,6 +93,9 @@ let sine = @vprobe[sin]
 let offset = sine[0]
 let amplitude = sine[1]
 alter @vprobe[sin] = [ $&offset $&amplitude 100meg 0 0 $&phase ]
+
+* the capture ends with done, one frame after the last ready
+stop when v(done) > 1.4
 resume
 
 * the transition code, read while ready is high

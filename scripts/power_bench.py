@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""Power bench: the core acquiring, the sequencer's gates, the whole macro asleep, and relock."""
+
+import os
+import re
+import subprocess
+import sys
+
+import wrdata
+from wrdata import DataError, crossings
+
+PERIOD = 10e-9
+BAND = 0.02 * PERIOD
+LOCK_FRAMES = 5
+
+# runs of power_core.sp: en rises at t_on and falls at t_off, in seconds
+ACTIVE = {"t_on": 50e-9, "t_off": 1.2e-6, "t_stop": 1.2e-6, "t_max": 100e-12, "clk_high": "{vdd}"}
+LOCK = {"t_on": 50e-9, "t_off": 1.2e-6, "t_stop": 1.3e-6, "t_max": 100e-12, "clk_high": "{vdd}"}
+SLEEP = {"t_on": 20e-6, "t_off": 21e-6, "t_stop": 9.9e-6, "t_max": 20e-9, "clk_high": 0}
+WAKE = {"t_on": 50e-9, "t_off": 1e-6, "t_stop": 0.6e-6, "t_max": 100e-12, "clk_high": "{vdd}"}
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def lock_time(table, start, stop, half):
+    """First B edge after start from which every frame's A-B error stays in the band."""
+    time = table["time"]
+    fa = crossings(time, table["v(xcore.fa)"], half)
+    fb = crossings(time, table["v(xcore.fb)"], half)
+    locked_at, run = None, 0
+    for tb in fb:
+        if tb < start or tb > stop:
+            continue
+        ta = next((edge for edge in fa if edge >= tb - 0.9 * PERIOD), None)
+        if ta is None or abs(ta - tb) > BAND:
+            locked_at, run = None, 0
+            continue
+        if locked_at is None:
+            locked_at = tb
+        run += 1
+    if locked_at is None or run < LOCK_FRAMES:
+        return None
+    return locked_at - start
+
+
+class Bench:
+    def __init__(self, environ):
+        try:
+            self.folder = environ["SIGNOFF_DIR"]
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.corner = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"signoff environment incomplete: {error}")
+        self.root = os.getcwd()
+        self.pdk_root = environ.get("PDK_ROOT", "/opt/pdk")
+        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+
+    def simulate(self, name, params=None, held=None, run=None):
+        with open(os.path.join(self.root, "benches", name + ".sp")) as handle:
+            title, body = handle.read().split("\n", 1)
+        body = body.replace("$ROOT", self.root).replace("$PDK_ROOT", self.pdk_root)
+        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+        if held is not None:
+            lines.append(f".ic v(xcore.vctrl)={held}")
+        label = name if run is None else f"{name}_{run}"
+        deck = os.path.join(self.folder, label + ".run.sp")
+        with open(deck, "w") as handle:
+            handle.write("\n".join(lines) + "\n" + body)
+        log = os.path.join(self.folder, label + ".log")
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        with open(log) as handle:
+            text = handle.read()
+        if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", text, re.M):
+            raise BenchError(f"{label}: ngspice failed, see {log}")
+        return figures(text)
+
+    def need(self, found, names, name):
+        missing = [key for key in names if key not in found]
+        if missing:
+            raise BenchError(f"{name}: no figure for {', '.join(missing)}")
+
+    def core_table(self):
+        return wrdata.read_table(os.path.join(self.folder, "power_core.dat"),
+                                 ["time", "v(xcore.fa)", "v(xcore.fb)"])
+
+    def active(self):
+        core = self.simulate("power_core", ACTIVE, run="active")
+        self.need(core, ["core_active_ua", "ibias_active_ua", "ref_active_uw"], "power_core")
+        window = ACTIVE["t_off"] - 20 * PERIOD
+        lock = lock_time(self.core_table(), ACTIVE["t_on"], window, self.vdd / 2)
+        if lock is None:
+            raise BenchError("power_core: the loop had not locked five frames before the active window")
+        logic = self.simulate("power_logic")
+        self.need(logic, ["logic_active_ua", "logic_hold_ua"], "power_logic")
+        supply_ua = core["core_active_ua"] + logic["logic_active_ua"] + core["ibias_active_ua"]
+        print(f"lock_us = {lock * 1e6:.4f}")
+        print(f"core_active_ua = {core['core_active_ua']:.3f}")
+        print(f"logic_active_ua = {logic['logic_active_ua']:.3f}")
+        print(f"logic_hold_ua = {logic['logic_hold_ua']:.3f}")
+        print(f"ibias_active_ua = {core['ibias_active_ua']:.3f}")
+        print(f"active_mw = {(self.vdd * supply_ua + core['ref_active_uw']) * 1e-3:.4f}")
+
+    def sleep(self):
+        found = self.simulate("power_sleep")
+        names = ["core_sleep_ua", "logic_sleep_ua", "ibias_sleep_ua", "ref_sleep_ua",
+                 "input_sleep_ua", "sleep_settle_pct", "sleep_ua"]
+        self.need(found, names, "power_sleep")
+        for name in names:
+            print(f"{name} = {found[name]:.5g}")
+
+    def relock(self):
+        # Lock, 10 us asleep and the wake-up run apart, each from the vctrl that the run before
+        # it left, because a 100 ps largest step through the sleep would cost 100,000 steps.
+        lock_run = self.simulate("power_core", LOCK, run="lock")
+        self.need(lock_run, ["vctrl_end"], "power_core")
+        lock = lock_time(self.core_table(), LOCK["t_on"], LOCK["t_off"], self.vdd / 2)
+        if lock is None:
+            print("power: the loop did not lock before en fell, no relock figure")
+            return
+        sleep_run = self.simulate("power_core", SLEEP, held=lock_run["vctrl_end"], run="asleep")
+        self.need(sleep_run, ["vctrl_start", "vctrl_end"], "power_core")
+        wake_run = self.simulate("power_core", WAKE, held=sleep_run["vctrl_end"], run="wake")
+        self.need(wake_run, ["vctrl_start"], "power_core")
+        relock = lock_time(self.core_table(), WAKE["t_on"], WAKE["t_stop"], self.vdd / 2)
+        print(f"first_lock_us = {lock * 1e6:.4f}")
+        print(f"vctrl_sleep_drift_mv = {(sleep_run['vctrl_end'] - lock_run['vctrl_end']) * 1e3:.3f}")
+        if relock is None:
+            print("power: no relock within 0.55 us of the wake-up")
+            return
+        print(f"relock_us = {relock * 1e6:.4f}")
+
+
+def main():
+    try:
+        bench = Bench(os.environ)
+        # active power is a typical-corner row, sleep and relock fast-corner rows
+        if bench.corner == "tt":
+            bench.active()
+        elif bench.corner == "ff":
+            bench.sleep()
+            bench.relock()
+        else:
+            bench.active()
+            bench.sleep()
+            bench.relock()
+    except (BenchError, DataError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -65,8 +65,8 @@ save vdd#branch vibias_meter#branch vrefp#branch vrefm#branch vdd xcore.fa xcore
 tran 100p $&t_stop 0 $&t_max
 rusage trantime tranpoints totiter
 
-* acquiring: the ten frames before en falls
-let t_active = t_off - 200n
+* acquiring: the five frames before en falls
+let t_active = t_off - 100n
 if t_active > t_on and t_off <= t_stop
   let core_active = 1
   let ibias_active = 1

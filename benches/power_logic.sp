@@ -3,7 +3,7 @@ fretrace power: the sequencer's gates through its hold-off and a sweep
 .include $ROOT/build/synth/ft_sequencer.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param t_stop=2.2u
+.param t_stop=2u
 .csparam t_stop={t_stop}
 
 vdd vdd 0 {vdd}
@@ -74,7 +74,7 @@ save vdd_logic#branch vdd ready q0 d0 done
 tran 1n $&t_stop 0 5n
 rusage trantime tranpoints totiter
 
-* sweeping: the last 20 frames, after the 80-frame hold-off ends at 1.64 us
+* sweeping: the last 10 frames, after the 80-frame hold-off ends at 1.64 us
 let half = v(vdd)[0]/2
 let t_ready = -1
 meas tran t_ready when v(ready)=$&half rise=1

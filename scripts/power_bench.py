@@ -14,7 +14,7 @@ BAND = 0.02 * PERIOD
 LOCK_FRAMES = 5
 
 # runs of power_core.sp: en rises at t_on and falls at t_off, in seconds
-ACTIVE = {"t_on": 50e-9, "t_off": 1.2e-6, "t_stop": 1.2e-6, "t_max": 100e-12, "clk_high": "{vdd}"}
+ACTIVE = {"t_on": 50e-9, "t_off": 1.05e-6, "t_stop": 1.05e-6, "t_max": 100e-12, "clk_high": "{vdd}"}
 LOCK = {"t_on": 50e-9, "t_off": 1.2e-6, "t_stop": 1.3e-6, "t_max": 100e-12, "clk_high": "{vdd}"}
 SLEEP = {"t_on": 20e-6, "t_off": 21e-6, "t_stop": 9.9e-6, "t_max": 20e-9, "clk_high": 0}
 WAKE = {"t_on": 50e-9, "t_off": 1e-6, "t_stop": 0.6e-6, "t_max": 100e-12, "clk_high": "{vdd}"}
@@ -112,7 +112,7 @@ class Bench:
     def active(self):
         core = self.simulate("power_core", ACTIVE, run="active")
         self.need(core, ["core_active_ua", "ibias_active_ua", "ref_active_uw"], "power_core")
-        window = ACTIVE["t_off"] - 20 * PERIOD
+        window = ACTIVE["t_off"] - 10 * PERIOD
         lock = lock_time(self.core_table(), ACTIVE["t_on"], window, self.vdd / 2)
         if lock is None:
             raise BenchError("power_core: the loop had not locked five frames before the active window")

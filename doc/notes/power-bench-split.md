@@ -14,8 +14,8 @@ The bench is a script (scripts/power_bench.py) that runs four short decks, each 
 
 | Run | Circuit | Figures |
 |---|---|---|
-| power_core, acquiring (tt) | ft_core with the sequencer's outputs held at their hold-off codes, from en to 1.2 us | core, ibias and reference currents over the ten frames before the end, after a lock of five frames or more before them, checked from the replica edges |
-| power_logic (tt) | the sequencer's gate-level netlist alone, fclk, run and cmp through their drivers' resistance, 80 frames of hold-off and 25 of sweep | the sequencer's current while sweeping |
+| power_core, acquiring (tt) | ft_core with the sequencer's outputs held at their hold-off codes, from en to 1.05 us | core, ibias and reference currents over the five frames before the end, after a lock of five frames or more before them, checked from the replica edges |
+| power_logic (tt) | the sequencer's gate-level netlist alone, fclk, run and cmp through their drivers' resistance, 80 frames of hold-off and 17 of sweep | the sequencer's current over the last 10 frames, sweeping |
 | power_sleep (ff) | ft_core and the sequencer's gate-level netlist, en low, clock running, 200 ns after the operating point | each pin's current apart, over two windows of five clock periods |
 | power_core, lock, sleep and wake (ff) | ft_core through lock, 10 us asleep with a 20 ns largest step, and the wake-up, each run starting from the vctrl that the run before it left | relock time, vctrl drift asleep |
 

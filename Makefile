@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/ft_*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all deps netlists sequencer synth capture plots test sequencer-bench sequencer-reset clean
+.PHONY: all deps netlists sequencer synth capture plots test sequencer-bench sequencer-reset crossings timing-mismatch clean
 
 all: netlists sequencer synth
 
@@ -58,6 +58,15 @@ CAPTURE_RUN := $(BUILD)/signoff/fretrace.sim.sine/spec/sine/tt
 
 plots: deps
 	python3 scripts/plot_capture.py $(CAPTURE_RUN)/sine.dat doc/plots/capture_lock.png
+
+# records too long for CI, written into doc/
+crossings: all
+	python3 scripts/crossings.py
+
+timing-mismatch: all
+	python3 scripts/record.py --out doc/timing-mismatch.md --runs build/timing-mismatch/spec --title "Timing bench under mismatch" \
+	  --about "Ten mismatch samples of the timing bench at tt on the schematic, with the sample's own draw for every device; the summary line gives each figure's range and sigma, and the table each sample's figures, failures included." \
+	  -- signoff sim signoff/fretrace.toml timing --corner tt --samples 10 --out build/timing-mismatch
 
 test: deps all
 	python3 -m pytest -q tests

@@ -19,7 +19,7 @@ C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vctrl}
 T {pump bias from the ibcp sink} -60 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mbs
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -32,8 +32,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=bs}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pwrb}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=pwrb}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {replica of the up switch} -40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 0 0 {name=Mb
@@ -51,8 +51,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 30 0 0 {name=l5 sig_type=std_logic lab=ibcp}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=ibcp}
-C {devices/lab_pin.sym} 260 -30 0 0 {name=l7 sig_type=std_logic lab=bs}
+C {devices/lab_pin.sym} 260 -30 0 0 {name=l6 sig_type=std_logic lab=bs}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l7 sig_type=std_logic lab=ibcp}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {lvt keeps ibcp above 0.3 V at ss} 200 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=Mboff
@@ -70,13 +70,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 500 30 0 0 {name=l9 sig_type=std_logic lab=ibcp}
-C {devices/lab_pin.sym} 460 0 0 0 {name=l10 sig_type=std_logic lab=pwr}
-C {devices/lab_pin.sym} 500 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 -30 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 460 0 0 0 {name=l11 sig_type=std_logic lab=pwr}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {mirrors off in power-down} 440 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=Mns
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,8 +89,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 740 30 0 0 {name=l13 sig_type=std_logic lab=nsx}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l14 sig_type=std_logic lab=pwrb}
-C {devices/lab_pin.sym} 740 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 -30 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l15 sig_type=std_logic lab=pwrb}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {replica of the up switch} 680 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=Mn
@@ -108,8 +108,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 980 30 0 0 {name=l17 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 940 0 0 0 {name=l18 sig_type=std_logic lab=ibcp}
-C {devices/lab_pin.sym} 980 -30 0 0 {name=l19 sig_type=std_logic lab=nsx}
+C {devices/lab_pin.sym} 980 -30 0 0 {name=l18 sig_type=std_logic lab=nsx}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l19 sig_type=std_logic lab=ibcp}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {copy for the dn mirror} 920 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mnb
@@ -127,8 +127,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l21 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l23 sig_type=std_logic lab=nbs}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l22 sig_type=std_logic lab=nbs}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l23 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {matches the dn source} 1160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=Mnbs
@@ -146,8 +146,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l25 sig_type=std_logic lab=nbs}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l26 sig_type=std_logic lab=pwr}
-C {devices/lab_pin.sym} 1460 30 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1460 30 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l27 sig_type=std_logic lab=pwr}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {replica of the dn switch} 1400 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=Mnoff
@@ -165,14 +165,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l29 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l30 sig_type=std_logic lab=pwrb}
-C {devices/lab_pin.sym} 1700 30 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 30 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l31 sig_type=std_logic lab=pwrb}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {dn mirror off in power-down} 1640 45 0 0 0.2 0.2 {}
 T {switch drive, pump acts only after pen} -60 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=Guppa
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -185,13 +185,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 230 0 0 {name=l33 sig_type=std_logic lab=upn}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=up}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l35 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {min logic} -40 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 200 0 0 {name=Guppb
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -204,8 +204,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 230 0 0 {name=l37 sig_type=std_logic lab=upn}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l38 sig_type=std_logic lab=pen}
-C {devices/lab_pin.sym} 260 170 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 260 170 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l39 sig_type=std_logic lab=pen}
 C {devices/lab_pin.sym} 260 200 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {min logic} 200 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=Gupna
@@ -223,8 +223,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 500 170 0 0 {name=l41 sig_type=std_logic lab=upn}
-C {devices/lab_pin.sym} 460 200 0 0 {name=l42 sig_type=std_logic lab=up}
-C {devices/lab_pin.sym} 500 230 0 0 {name=l43 sig_type=std_logic lab=Gup_x}
+C {devices/lab_pin.sym} 500 230 0 0 {name=l42 sig_type=std_logic lab=Gup_x}
+C {devices/lab_pin.sym} 460 200 0 0 {name=l43 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {min logic} 440 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=Gupnb
@@ -242,13 +242,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 740 170 0 0 {name=l45 sig_type=std_logic lab=Gup_x}
-C {devices/lab_pin.sym} 700 200 0 0 {name=l46 sig_type=std_logic lab=pen}
-C {devices/lab_pin.sym} 740 230 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 230 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 200 0 0 {name=l47 sig_type=std_logic lab=pen}
 C {devices/lab_pin.sym} 740 200 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {min logic} 680 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 200 0 0 {name=Gdnpa
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -261,13 +261,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 980 230 0 0 {name=l49 sig_type=std_logic lab=dnn}
-C {devices/lab_pin.sym} 940 200 0 0 {name=l50 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 980 170 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 170 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 940 200 0 0 {name=l51 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {min logic} 920 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=Gdnpb
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -280,8 +280,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l53 sig_type=std_logic lab=dnn}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l54 sig_type=std_logic lab=pen}
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l54 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l55 sig_type=std_logic lab=pen}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l56 sig_type=std_logic lab=vdd}
 T {min logic} 1160 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 200 0 0 {name=Gdnna
@@ -299,8 +299,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1460 170 0 0 {name=l57 sig_type=std_logic lab=dnn}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l58 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 1460 230 0 0 {name=l59 sig_type=std_logic lab=Gdn_x}
+C {devices/lab_pin.sym} 1460 230 0 0 {name=l58 sig_type=std_logic lab=Gdn_x}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l59 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {min logic} 1400 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 200 0 0 {name=Gdnnb
@@ -318,13 +318,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 170 0 0 {name=l61 sig_type=std_logic lab=Gdn_x}
-C {devices/lab_pin.sym} 1660 200 0 0 {name=l62 sig_type=std_logic lab=pen}
-C {devices/lab_pin.sym} 1700 230 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 230 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 200 0 0 {name=l63 sig_type=std_logic lab=pen}
 C {devices/lab_pin.sym} 1700 200 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {min logic} 1640 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 200 0 0 {name=Idnp
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -337,8 +337,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1940 230 0 0 {name=l65 sig_type=std_logic lab=dng}
-C {devices/lab_pin.sym} 1900 200 0 0 {name=l66 sig_type=std_logic lab=dnn}
-C {devices/lab_pin.sym} 1940 170 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1940 170 0 0 {name=l66 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1900 200 0 0 {name=l67 sig_type=std_logic lab=dnn}
 C {devices/lab_pin.sym} 1940 200 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {min logic} 1880 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 200 0 0 {name=Idnn
@@ -356,13 +356,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2180 170 0 0 {name=l69 sig_type=std_logic lab=dng}
-C {devices/lab_pin.sym} 2140 200 0 0 {name=l70 sig_type=std_logic lab=dnn}
-C {devices/lab_pin.sym} 2180 230 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 230 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2140 200 0 0 {name=l71 sig_type=std_logic lab=dnn}
 C {devices/lab_pin.sym} 2180 200 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {min logic} 2120 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=Gclpa
-W=1.68
-L=0.15
+C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=Gclpa
+W=0.84
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -374,14 +374,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 430 0 0 {name=l73 sig_type=std_logic lab=cln}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l74 sig_type=std_logic lab=clamp}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l75 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {drives the wide clamp gate} -40 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 400 0 0 {name=Gclpb
-W=1.68
-L=0.15
+C {devices/lab_pin.sym} 2420 230 0 0 {name=l73 sig_type=std_logic lab=cln}
+C {devices/lab_pin.sym} 2420 170 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l75 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 2420 200 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {min logic} 2360 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 200 0 0 {name=Gclpb
+W=0.84
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -393,51 +393,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 430 0 0 {name=l77 sig_type=std_logic lab=cln}
-C {devices/lab_pin.sym} 220 400 0 0 {name=l78 sig_type=std_logic lab=pen}
-C {devices/lab_pin.sym} 260 370 0 0 {name=l79 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 260 400 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {drives the wide clamp gate} 200 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 400 0 0 {name=Gclna
-W=1.68
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 500 370 0 0 {name=l81 sig_type=std_logic lab=cln}
-C {devices/lab_pin.sym} 460 400 0 0 {name=l82 sig_type=std_logic lab=clamp}
-C {devices/lab_pin.sym} 500 430 0 0 {name=l83 sig_type=std_logic lab=Gcl_x}
-C {devices/lab_pin.sym} 500 400 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {drives the wide clamp gate} 440 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=Gclnb
-W=1.68
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 740 370 0 0 {name=l85 sig_type=std_logic lab=Gcl_x}
-C {devices/lab_pin.sym} 700 400 0 0 {name=l86 sig_type=std_logic lab=pen}
-C {devices/lab_pin.sym} 740 430 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 740 400 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {drives the wide clamp gate} 680 445 0 0 0.2 0.2 {}
-T {pump: switches on the supply side of the sources} -60 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Mus
+C {devices/lab_pin.sym} 2660 230 0 0 {name=l77 sig_type=std_logic lab=cln}
+C {devices/lab_pin.sym} 2660 170 0 0 {name=l78 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2620 200 0 0 {name=l79 sig_type=std_logic lab=pen}
+C {devices/lab_pin.sym} 2660 200 0 0 {name=l80 sig_type=std_logic lab=vdd}
+T {min logic} 2600 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Gclna
 W=0.84
 L=0.15
 nf=1
@@ -448,13 +409,128 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l81 sig_type=std_logic lab=cln}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l82 sig_type=std_logic lab=Gcl_x}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l83 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {min logic} -40 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 400 0 0 {name=Gclnb
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 370 0 0 {name=l85 sig_type=std_logic lab=Gcl_x}
+C {devices/lab_pin.sym} 260 430 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l87 sig_type=std_logic lab=pen}
+C {devices/lab_pin.sym} 260 400 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {min logic} 200 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 400 0 0 {name=Iclp
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 630 0 0 {name=l89 sig_type=std_logic lab=us}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l90 sig_type=std_logic lab=upn}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l91 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l92 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 430 0 0 {name=l89 sig_type=std_logic lab=clon}
+C {devices/lab_pin.sym} 500 370 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 460 400 0 0 {name=l91 sig_type=std_logic lab=cln}
+C {devices/lab_pin.sym} 500 400 0 0 {name=l92 sig_type=std_logic lab=vdd}
+T {min logic} 440 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=Icln
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 370 0 0 {name=l93 sig_type=std_logic lab=clon}
+C {devices/lab_pin.sym} 740 430 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 400 0 0 {name=l95 sig_type=std_logic lab=cln}
+C {devices/lab_pin.sym} 740 400 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {min logic} 680 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 400 0 0 {name=Ipenp
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 430 0 0 {name=l97 sig_type=std_logic lab=penb}
+C {devices/lab_pin.sym} 980 370 0 0 {name=l98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l99 sig_type=std_logic lab=pen}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l100 sig_type=std_logic lab=vdd}
+T {min logic} 920 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=Ipenn
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l101 sig_type=std_logic lab=penb}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l103 sig_type=std_logic lab=pen}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {min logic} 1160 445 0 0 0.2 0.2 {}
+T {pump: switches on the supply side of the sources} -60 500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Mus
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l105 sig_type=std_logic lab=us}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l106 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l107 sig_type=std_logic lab=upn}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l108 sig_type=std_logic lab=vdd}
 T {min switch} -40 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 600 0 0 {name=Mu
 W=2
@@ -470,31 +546,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 630 0 0 {name=l93 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 220 600 0 0 {name=l94 sig_type=std_logic lab=ibcp}
-C {devices/lab_pin.sym} 260 570 0 0 {name=l95 sig_type=std_logic lab=us}
-C {devices/lab_pin.sym} 260 600 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 260 630 0 0 {name=l109 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 260 570 0 0 {name=l110 sig_type=std_logic lab=us}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l111 sig_type=std_logic lab=ibcp}
+C {devices/lab_pin.sym} 260 600 0 0 {name=l112 sig_type=std_logic lab=vdd}
 T {10 uA, stays tied to vctrl} 200 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 600 0 0 {name=Md
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 500 570 0 0 {name=l97 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 460 600 0 0 {name=l98 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 500 630 0 0 {name=l99 sig_type=std_logic lab=ds}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {10 uA, stays tied to vctrl} 440 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=Mds
+C {sky130_fd_pr/nfet_01v8.sym} 480 600 0 0 {name=Mul
 W=0.42
 L=0.15
 nf=1
@@ -508,20 +565,62 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 570 0 0 {name=l101 sig_type=std_logic lab=ds}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l102 sig_type=std_logic lab=dng}
-C {devices/lab_pin.sym} 740 630 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 740 600 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {min switch} 680 645 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 570 0 0 {name=l113 sig_type=std_logic lab=us}
+C {devices/lab_pin.sym} 500 630 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 600 0 0 {name=l115 sig_type=std_logic lab=pwrb}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {holds Mu reversed while asleep, so it leaks nothing onto vctrl} 440 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=Md
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 570 0 0 {name=l117 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 740 630 0 0 {name=l118 sig_type=std_logic lab=ds}
+C {devices/lab_pin.sym} 700 600 0 0 {name=l119 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 740 600 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {10 uA, stays tied to vctrl} 680 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=Mds
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 570 0 0 {name=l121 sig_type=std_logic lab=ds}
+C {devices/lab_pin.sym} 980 630 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l123 sig_type=std_logic lab=dng}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {min switch} 920 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=Cds model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 570 0 0 {name=l125 sig_type=std_logic lab=ds}
+C {devices/lab_pin.sym} 1200 630 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {evens the dn source's tail charge with the up source's, about 0.4 fC per fF} 1160 645 0 0 0.2 0.2 {}
 T {hold capacitor} -60 700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 800 0 0 {name=Chold1 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 240 770 0 0 {name=l109 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 240 830 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Chold1 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 770 0 0 {name=l127 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 0 830 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {1 pF, top plate on vctrl} -40 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 800 0 0 {name=Chold2 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 770 0 0 {name=l129 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 240 830 0 0 {name=l130 sig_type=std_logic lab=vss}
 T {1 pF, top plate on vctrl} 200 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 800 0 0 {name=Chold2 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 480 770 0 0 {name=l111 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 480 830 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {1 pF, top plate on vctrl} 440 845 0 0 0.2 0.2 {}
 T {V-to-I converter and ramp mirror diode stack} -60 900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=Mv
 W=16
@@ -537,10 +636,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 970 0 0 {name=l113 sig_type=std_logic lab=vgr}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l114 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l115 sig_type=std_logic lab=vs}
-C {devices/lab_pin.sym} 20 1000 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l131 sig_type=std_logic lab=vgr}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l132 sig_type=std_logic lab=vs}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l133 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {moderate inversion sets loop gain} -40 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 240 1000 0 0 {name=Rv
 W=0.69
@@ -548,9 +647,9 @@ L=4
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 240 970 0 0 {name=l117 sig_type=std_logic lab=vs}
-C {devices/lab_pin.sym} 240 1030 0 0 {name=l118 sig_type=std_logic lab=vsw}
-C {devices/lab_pin.sym} 220 1000 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 970 0 0 {name=l135 sig_type=std_logic lab=vs}
+C {devices/lab_pin.sym} 240 1030 0 0 {name=l136 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l137 sig_type=std_logic lab=vss}
 T {2.4 kOhm degeneration, fits ss headroom} 200 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1000 0 0 {name=Mvs
 W=4
@@ -566,10 +665,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 970 0 0 {name=l120 sig_type=std_logic lab=vsw}
-C {devices/lab_pin.sym} 460 1000 0 0 {name=l121 sig_type=std_logic lab=pwr}
-C {devices/lab_pin.sym} 500 1030 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 500 1000 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 970 0 0 {name=l138 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 500 1030 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 1000 0 0 {name=l140 sig_type=std_logic lab=pwr}
+C {devices/lab_pin.sym} 500 1000 0 0 {name=l141 sig_type=std_logic lab=vss}
 T {power switch, 0.2 kOhm} 440 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1000 0 0 {name=Mg1
 W=8
@@ -585,10 +684,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 1030 0 0 {name=l124 sig_type=std_logic lab=gx}
-C {devices/lab_pin.sym} 700 1000 0 0 {name=l125 sig_type=std_logic lab=vgr}
-C {devices/lab_pin.sym} 740 970 0 0 {name=l126 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 740 1000 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 1030 0 0 {name=l142 sig_type=std_logic lab=gx}
+C {devices/lab_pin.sym} 740 970 0 0 {name=l143 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 1000 0 0 {name=l144 sig_type=std_logic lab=vgr}
+C {devices/lab_pin.sym} 740 1000 0 0 {name=l145 sig_type=std_logic lab=vdd}
 T {same as each ramp source} 680 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1000 0 0 {name=Mg2
 W=8
@@ -604,10 +703,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 1030 0 0 {name=l128 sig_type=std_logic lab=vgr}
-C {devices/lab_pin.sym} 940 1000 0 0 {name=l129 sig_type=std_logic lab=vcr}
-C {devices/lab_pin.sym} 980 970 0 0 {name=l130 sig_type=std_logic lab=gx}
-C {devices/lab_pin.sym} 980 1000 0 0 {name=l131 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1030 0 0 {name=l146 sig_type=std_logic lab=vgr}
+C {devices/lab_pin.sym} 980 970 0 0 {name=l147 sig_type=std_logic lab=gx}
+C {devices/lab_pin.sym} 940 1000 0 0 {name=l148 sig_type=std_logic lab=vcr}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l149 sig_type=std_logic lab=vdd}
 T {same as each ramp cascode} 920 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=Mgoff
 W=0.42
@@ -623,18 +722,18 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 1030 0 0 {name=l132 sig_type=std_logic lab=vgr}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l133 sig_type=std_logic lab=pwr}
-C {devices/lab_pin.sym} 1220 970 0 0 {name=l134 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 1000 0 0 {name=l135 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l150 sig_type=std_logic lab=vgr}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l151 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l152 sig_type=std_logic lab=pwr}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l153 sig_type=std_logic lab=vdd}
 T {ramps off in power-down} 1160 1045 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1440 1000 0 0 {name=Cvgr
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1440 970 0 0 {name=l136 sig_type=std_logic lab=vgr}
-C {devices/lab_pin.sym} 1440 1030 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1440 970 0 0 {name=l154 sig_type=std_logic lab=vgr}
+C {devices/lab_pin.sym} 1440 1030 0 0 {name=l155 sig_type=std_logic lab=vss}
 T {wire estimate} 1400 1045 0 0 0.2 0.2 {}
 T {cascode gate, about 0.1 V} -60 1100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=Mr
@@ -651,10 +750,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l138 sig_type=std_logic lab=vcr}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l139 sig_type=std_logic lab=ibcp}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l140 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1200 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l156 sig_type=std_logic lab=vcr}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l157 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l158 sig_type=std_logic lab=ibcp}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l159 sig_type=std_logic lab=vdd}
 T {5 uA copy} -40 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 240 1200 0 0 {name=Rr
 W=0.69
@@ -662,26 +761,41 @@ L=42
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 240 1170 0 0 {name=l142 sig_type=std_logic lab=vcr}
-C {devices/lab_pin.sym} 240 1230 0 0 {name=l143 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 1200 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 1170 0 0 {name=l160 sig_type=std_logic lab=vcr}
+C {devices/lab_pin.sym} 240 1230 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 1200 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {20 kOhm, low vcr keeps Mg1 saturated at ss} 200 1245 0 0 0.2 0.2 {}
 C {devices/capa.sym} 480 1200 0 0 {name=Cvcr
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 1170 0 0 {name=l145 sig_type=std_logic lab=vcr}
-C {devices/lab_pin.sym} 480 1230 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 1170 0 0 {name=l163 sig_type=std_logic lab=vcr}
+C {devices/lab_pin.sym} 480 1230 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {wire estimate} 440 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=Cds model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l900 sig_type=std_logic lab=ds}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l901 sig_type=std_logic lab=vss}
-T {evens the dn source's tail charge with the up source's, about 0.4 fC per fF} -40 1445 0 0 0.2 0.2 {}
-T {clamp divider, vctrl to the top of the V-to-I linear range} -60 1500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=Mcl
-W=10
-L=0.15
+T {clamp: a replica of the converter at six times its size sinks 20 units of pump bias} -60 1300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=Mcs
+W=2
+L=2
+nf=1
+mult=20
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l165 sig_type=std_logic lab=cpx}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l166 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l167 sig_type=std_logic lab=ibcp}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l168 sig_type=std_logic lab=vdd}
+T {20 copies of the up source, 0.22 mA} -40 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 1400 0 0 {name=Mcw
+W=8
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -693,26 +807,45 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l5001 sig_type=std_logic lab=ctop}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l5002 sig_type=std_logic lab=cln}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l5003 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l5004 sig_type=std_logic lab=vdd}
-T {0.1 kOhm, small against the legs} -40 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 240 1600 0 0 {name=Rct
-W=1.41
-L=4.7
+C {devices/lab_pin.sym} 260 1430 0 0 {name=l169 sig_type=std_logic lab=vcl}
+C {devices/lab_pin.sym} 260 1370 0 0 {name=l170 sig_type=std_logic lab=cpx}
+C {devices/lab_pin.sym} 220 1400 0 0 {name=l171 sig_type=std_logic lab=cln}
+C {devices/lab_pin.sym} 260 1400 0 0 {name=l172 sig_type=std_logic lab=vdd}
+T {clamp current switch} 200 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=Mcr
+W=16
+L=1
+nf=1
+mult=6
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 1370 0 0 {name=l173 sig_type=std_logic lab=vcl}
+C {devices/lab_pin.sym} 500 1430 0 0 {name=l174 sig_type=std_logic lab=crs}
+C {devices/lab_pin.sym} 460 1400 0 0 {name=l175 sig_type=std_logic lab=vcl}
+C {devices/lab_pin.sym} 500 1400 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {six copies of Mv} 440 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 1400 0 0 {name=Rcr
+W=0.69
+L=4
 model=res_high_po
 spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 240 1570 0 0 {name=l5005 sig_type=std_logic lab=ctop}
-C {devices/lab_pin.sym} 240 1630 0 0 {name=l5006 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 220 1600 0 0 {name=l5007 sig_type=std_logic lab=vss}
-T {upper leg, about 1.1 kOhm} 200 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1600 0 0 {name=Mcb
+mult=6}
+C {devices/lab_pin.sym} 720 1370 0 0 {name=l177 sig_type=std_logic lab=crs}
+C {devices/lab_pin.sym} 720 1430 0 0 {name=l178 sig_type=std_logic lab=crw}
+C {devices/lab_pin.sym} 700 1400 0 0 {name=l179 sig_type=std_logic lab=vss}
+T {six copies of Rv} 680 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1400 0 0 {name=Mcrs
 W=4
 L=0.15
 nf=1
-mult=1
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -722,24 +855,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 1630 0 0 {name=l5008 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 460 1600 0 0 {name=l5009 sig_type=std_logic lab=clon}
-C {devices/lab_pin.sym} 500 1570 0 0 {name=l5010 sig_type=std_logic lab=cbot}
-C {devices/lab_pin.sym} 500 1600 0 0 {name=l5011 sig_type=std_logic lab=vss}
-T {0.1 kOhm, small against the legs} 440 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 1600 0 0 {name=Rcb
-W=1.41
-L=6.3
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 720 1570 0 0 {name=l5012 sig_type=std_logic lab=cbot}
-C {devices/lab_pin.sym} 720 1630 0 0 {name=l5013 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 700 1600 0 0 {name=l5014 sig_type=std_logic lab=vss}
-T {lower leg, sets 0.95 V} 680 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1600 0 0 {name=Iclp
-W=1.68
-L=0.15
+C {devices/lab_pin.sym} 980 1370 0 0 {name=l180 sig_type=std_logic lab=crw}
+C {devices/lab_pin.sym} 980 1430 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 1400 0 0 {name=l182 sig_type=std_logic lab=clon}
+C {devices/lab_pin.sym} 980 1400 0 0 {name=l183 sig_type=std_logic lab=vss}
+T {six copies of Mvs} 920 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1400 0 0 {name=Mcc
+W=30
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -748,35 +871,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 1630 0 0 {name=l5015 sig_type=std_logic lab=clon}
-C {devices/lab_pin.sym} 940 1600 0 0 {name=l5016 sig_type=std_logic lab=cln}
-C {devices/lab_pin.sym} 980 1570 0 0 {name=l5017 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 1600 0 0 {name=l5018 sig_type=std_logic lab=vdd}
-T {drives the pull-down switch} 920 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=Icln
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 1630 0 0 {name=l5019 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l5020 sig_type=std_logic lab=cln}
-C {devices/lab_pin.sym} 1220 1570 0 0 {name=l5021 sig_type=std_logic lab=clon}
-C {devices/lab_pin.sym} 1220 1600 0 0 {name=l5022 sig_type=std_logic lab=vss}
-T {drives the pull-down switch} 1160 1645 0 0 0.2 0.2 {}
-T {ceiling before the pump starts} -60 1700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=Mce
+C {devices/lab_pin.sym} 1220 1430 0 0 {name=l184 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=l185 sig_type=std_logic lab=vcl}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l186 sig_type=std_logic lab=cln}
+C {devices/lab_pin.sym} 1220 1400 0 0 {name=l187 sig_type=std_logic lab=vdd}
+T {vctrl follows the replica only while clamped, so the replica's own charge never reaches it} 1160 1445 0 0 0.2 0.2 {}
+T {ceiling before the pump starts} -60 1500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=Mce
 W=2
 L=0.25
 nf=1
@@ -790,12 +894,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1830 0 0 {name=l5023 sig_type=std_logic lab=cex}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l5024 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1770 0 0 {name=l5025 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 20 1800 0 0 {name=l5026 sig_type=std_logic lab=vdd}
-T {brings 2 pF from vdd to about 0.97 V in 300 ns} -40 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1800 0 0 {name=Mcep
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l188 sig_type=std_logic lab=cex}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l189 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l190 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l191 sig_type=std_logic lab=vdd}
+T {brings 2 pF from vdd to about 0.97 V in 300 ns} -40 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1600 0 0 {name=Mcep
 W=1
 L=0.15
 nf=1
@@ -809,12 +913,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 1830 0 0 {name=l5027 sig_type=std_logic lab=cex}
-C {devices/lab_pin.sym} 220 1800 0 0 {name=l5028 sig_type=std_logic lab=pwr}
-C {devices/lab_pin.sym} 260 1770 0 0 {name=l5029 sig_type=std_logic lab=cey}
-C {devices/lab_pin.sym} 260 1800 0 0 {name=l5030 sig_type=std_logic lab=vss}
-T {off in power-down, keeps the held vctrl} 200 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1800 0 0 {name=Mcen
+C {devices/lab_pin.sym} 260 1570 0 0 {name=l192 sig_type=std_logic lab=cey}
+C {devices/lab_pin.sym} 260 1630 0 0 {name=l193 sig_type=std_logic lab=cex}
+C {devices/lab_pin.sym} 220 1600 0 0 {name=l194 sig_type=std_logic lab=pwr}
+C {devices/lab_pin.sym} 260 1600 0 0 {name=l195 sig_type=std_logic lab=vss}
+T {off in power-down, keeps the held vctrl} 200 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1600 0 0 {name=Mcen
 W=1
 L=0.15
 nf=1
@@ -828,46 +932,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 1830 0 0 {name=l5031 sig_type=std_logic lab=cey}
-C {devices/lab_pin.sym} 460 1800 0 0 {name=l5032 sig_type=std_logic lab=penb}
-C {devices/lab_pin.sym} 500 1770 0 0 {name=l5033 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 500 1800 0 0 {name=l5034 sig_type=std_logic lab=vss}
-T {off once the pump runs} 440 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1800 0 0 {name=Ipenp
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 740 1830 0 0 {name=l5035 sig_type=std_logic lab=penb}
-C {devices/lab_pin.sym} 700 1800 0 0 {name=l5036 sig_type=std_logic lab=pen}
-C {devices/lab_pin.sym} 740 1770 0 0 {name=l5037 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 740 1800 0 0 {name=l5038 sig_type=std_logic lab=vdd}
-T {min logic} 680 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1800 0 0 {name=Ipenn
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 1830 0 0 {name=l5039 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 940 1800 0 0 {name=l5040 sig_type=std_logic lab=pen}
-C {devices/lab_pin.sym} 980 1770 0 0 {name=l5041 sig_type=std_logic lab=penb}
-C {devices/lab_pin.sym} 980 1800 0 0 {name=l5042 sig_type=std_logic lab=vss}
-T {min logic} 920 1845 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 1570 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 1630 0 0 {name=l197 sig_type=std_logic lab=cey}
+C {devices/lab_pin.sym} 460 1600 0 0 {name=l198 sig_type=std_logic lab=penb}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l199 sig_type=std_logic lab=vss}
+T {off once the pump runs} 440 1645 0 0 0.2 0.2 {}

@@ -16,9 +16,12 @@ CODES = list(range(0, 121, 8)) + [127]
 SLOPE_LOW = 0.15
 SLOPE_HIGH = 0.45
 
-# errors in this range give the small-signal loop gain
-GAIN_MIN_ERROR = 20e-12
+# distances from the settled error in this range give the small-signal loop gain
+GAIN_MIN_ERROR = 50e-12
 GAIN_MAX_ERROR = 1e-9
+
+# the unit threshold is compared at this time into a frame, before any pump pulse
+UNIT_SAMPLE = 9e-9
 
 COLUMNS = ["time", "v(en)", "v(ra)", "v(rb)", "v(fa)", "v(fb)", "v(tck)", "v(lat)",
            "v(pen)", "v(clamp)", "v(vctrl)", "code", "units", "ramp"]
@@ -59,6 +62,8 @@ def build_frames(table, half):
     fb = crossings(time, table["v(fb)"], half)
     tck = crossings(time, table["v(tck)"], half)
     lat_fall = crossings(time, table["v(lat)"], half, rising=False)
+    clamp_rise = crossings(time, table["v(clamp)"], half)
+    clamp_fall = crossings(time, table["v(clamp)"], half, rising=False)
     ramp = table["ramp"]
     low = crossings(time, ramp, SLOPE_LOW)
     high = crossings(time, ramp, SLOPE_HIGH)
@@ -85,8 +90,12 @@ def build_frames(table, half):
         cross_high = first_between(high, start, stop)
         if cross_low is not None and cross_high is not None and cross_high > cross_low:
             slope = (SLOPE_HIGH - SLOPE_LOW) / (cross_high - cross_low)
+        clamped = (first_between(clamp_rise, start, stop) is not None
+                    or first_between(clamp_fall, start, stop) is not None
+                    or value_at(time, table["v(clamp)"], start) > half)
         frames.append({
             "start": start,
+            "clamped": clamped or edge_a is None,
             "edge_a": edge_a,
             "edge_b": edge_b,
             "error": error,
@@ -127,14 +136,16 @@ def count_reversals(frames, first, entry):
     return reversals
 
 
-def loop_gain(frames, first):
+def loop_gain(frames, first, settled):
+    """Median fraction of the distance to the settled error that one frame removes."""
     ratios = []
     for current, following in zip(frames[first:], frames[first + 1:]):
         error, next_error = current["error"], following["error"]
-        if error is None or next_error is None:
+        if error is None or next_error is None or current["clamped"] or following["clamped"]:
             continue
-        if GAIN_MIN_ERROR <= abs(error) <= GAIN_MAX_ERROR:
-            ratios.append(1 - next_error / error)
+        distance = error - settled
+        if GAIN_MIN_ERROR <= abs(distance) <= GAIN_MAX_ERROR:
+            ratios.append(1 - (next_error - settled) / distance)
     if not ratios:
         return None
     ratios.sort()
@@ -142,19 +153,39 @@ def loop_gain(frames, first):
 
 
 def delay_figures(frames, lock_index):
-    delays = {}
+    """Each code is held for two frames, as the sequencer holds it, and only the second counts.
+
+    The first frame after a change of code gives the settling error.
+    """
+    delays, first = {}, {}
+    run_code, run_length, changed = None, 0, False
     for frame in frames[lock_index:]:
-        if frame["code"] is not None and frame["tck"] is not None:
-            delays[frame["code"]] = frame["tck"] - frame["start"]
+        code = frame["code"]
+        if code is None or frame["tck"] is None:
+            run_code, run_length, changed = None, 0, False
+            continue
+        if code != run_code:
+            changed = run_code is not None
+            run_code, run_length = code, 0
+        run_length += 1
+        delay = frame["tck"] - frame["start"]
+        if run_length == 1 and changed:
+            first[code] = delay
+        elif run_length == 2:
+            delays[code] = delay
     missing = [code for code in CODES if code not in delays]
     if missing:
-        raise DataError(f"no settled frame after lock for codes {missing}")
+        raise DataError(f"no second frame after lock for codes {missing}")
     span = delays[127] - delays[0]
     if span <= 0:
         raise DataError(f"delay falls from code 0 to 127 ({span * 1e9:.3f} ns)")
     step = span / 127
     inl = max(abs(delays[code] - delays[0] - code * step) / step for code in CODES)
-    return delays, span, inl
+    settled = [code for code in CODES if code in first]
+    if not settled:
+        raise DataError("no code change after lock")
+    settle = max(abs(first[code] - delays[code]) / step for code in settled)
+    return delays, span, inl, settle
 
 
 def analyse(table, with_codes=True, after=0.0):
@@ -183,11 +214,11 @@ def analyse(table, with_codes=True, after=0.0):
     if not pumped:
         raise DataError("no frame after the pump start")
     first_pumped = pumped[0]
-    figures["clamp_frames"] = sum(1 for frame in frames[first_pumped:] if frame["edge_a"] is None)
+    figures["clamp_frames"] = sum(1 for frame in frames[first_pumped:] if frame["clamped"])
 
     if reference == en_rise:
-        units_start = value_at(time, table["units"], pen_rise)
-        units_final = table["units"][-1]
+        units_start = value_at(time, table["units"], frames[first_pumped]["start"] + UNIT_SAMPLE)
+        units_final = value_at(time, table["units"], frames[-1]["start"] + UNIT_SAMPLE)
         if units_final <= 0:
             raise DataError("no unit current on replica A's threshold")
         figures["unit_error_pct"] = abs(units_start / units_final - 1) * 100
@@ -200,7 +231,7 @@ def analyse(table, with_codes=True, after=0.0):
 
     entry = next(index for index, frame in enumerate(frames)
                  if frame["error"] is not None and abs(frame["error"]) <= BAND)
-    missed = [index for index in range(first_pumped, entry) if frames[index]["edge_a"] is None]
+    missed = [index for index in range(first_pumped, entry) if frames[index]["clamped"]]
     count_from = missed[-1] + 1 if missed else first_pumped
     figures["reversals"] = count_reversals(frames, count_from, entry)
 
@@ -210,20 +241,24 @@ def analyse(table, with_codes=True, after=0.0):
         raise DataError("ramp slope not measured at start or at lock", figures)
     figures["start_ratio"] = start_slope / lock_slopes[-1]
 
-    gain = loop_gain(frames, first_pumped)
+    locked = [frame["error"] for frame in frames[lock_index:]][-10:]
+    if any(error is None for error in locked):
+        raise DataError("a locked frame lacks a replica edge", figures)
+    settled = sum(locked) / len(locked)
+    figures["lock_error_ps"] = settled * 1e12
+
+    gain = loop_gain(frames, first_pumped, settled)
     if gain is None:
         raise DataError("no pair of frames near lock for the loop gain", figures)
     figures["loop_gain"] = gain
-
-    locked = [frame["error"] for frame in frames[lock_index:]][-10:]
-    figures["lock_error_ps"] = sum(locked) / len(locked) * 1e12
     figures["vctrl_lock_v"] = table["v(vctrl)"][-1]
 
     if with_codes:
-        delays, span, inl = delay_figures(frames, lock_index)
+        delays, span, inl, settle = delay_figures(frames, lock_index)
         figures["t0_ns"] = delays[0] * 1e9
         figures["span_ns"] = span * 1e9
         figures["inl_lsb"] = inl
+        figures["settle_lsb"] = settle
     return figures
 
 

@@ -16,7 +16,8 @@ T0 = 2e-9
 STEP = 78e-12
 
 
-def write_table(path, errors, delays=None, pen_frame=8, first_frame=3, missed=(), unit_start=1.0):
+def write_table(path, errors, delays=None, pen_frame=8, first_frame=3, missed=(), unit_start=1.0,
+                clamped=()):
     """Frames start at first_frame x 20 ns; errors[k] is replica A's edge less B's in frame k."""
     names = ["en", "ra", "rb", "fa", "fb", "tck", "lat", "pen", "clamp", "vctrl", "code", "units", "ramp"]
     signals = {name: Signal() for name in names}
@@ -33,6 +34,9 @@ def write_table(path, errors, delays=None, pen_frame=8, first_frame=3, missed=()
         signals["lat"].set(start + 20e-9, 0.0)
         if k == pen_frame:
             signals["pen"].set(start - 1e-9, VDD)
+        if k in clamped:
+            signals["clamp"].set(start + 15e-9, VDD)
+            signals["clamp"].set(start + 35e-9, 0.0)
         if k not in missed:
             signals["fa"].set(start + 10e-9 + T0 + error, VDD)
             signals["fa"].set(start + 15.5e-9, 0.0)
@@ -53,7 +57,7 @@ def write_table(path, errors, delays=None, pen_frame=8, first_frame=3, missed=()
     stop = (first_frame + len(errors)) * FRAME + 5e-9
     pen_time = (first_frame + pen_frame) * FRAME - 1e-9
     signals["units"].points = [(0.0, 0.0), (EN_RISE, 0.0), (EN_RISE + 50e-9, unit_start * 0.5),
-                               (pen_time + 5e-9, unit_start * 0.5), (pen_time + 50e-9, 0.5), (stop, 0.5)]
+                               (pen_time + 12e-9, unit_start * 0.5), (pen_time + 50e-9, 0.5), (stop, 0.5)]
     signals["vctrl"].points = [(0.0, 1.0)]
 
     times = sorted({t for signal in signals.values() for t, _ in signal.points if t <= stop} | {stop})
@@ -74,12 +78,15 @@ def geometric(start, gain, count, pen_frame=8):
     return errors
 
 
-def code_frames(first, bumps=None):
-    """One frame per code from frame first; bumps adds LSB of INL to a code."""
+def code_frames(first, bumps=None, settling=None):
+    """Two frames per code from frame first; bumps adds LSB of INL to a code, settling to its first frame."""
     bumps = bumps or {}
+    settling = settling or {}
     delays = {}
     for index, code in enumerate(timing_figures.CODES):
-        delays[first + index] = (code, T0 + code * STEP + bumps.get(code, 0.0) * STEP)
+        delay = T0 + code * STEP + bumps.get(code, 0.0) * STEP
+        delays[first + 2 * index] = (code, delay + settling.get(code, 0.0) * STEP)
+        delays[first + 2 * index + 1] = (code, delay)
     return delays
 
 
@@ -122,8 +129,38 @@ def test_counting_starts_after_the_last_clamp_frame(tmp_path):
     assert result["reversals"] == 0
 
 
+def test_loop_gain_and_static_error_around_an_offset_lock(tmp_path):
+    errors = [-60e-12 + (-6e-9 + 60e-12) * 0.7 ** k for k in range(60)]
+    result = figures(tmp_path, errors, codes=False, pen_frame=0)
+    assert result["loop_gain"] == pytest.approx(0.3, abs=0.01)
+    assert result["lock_error_ps"] == pytest.approx(-60, abs=0.5)
+
+
+def test_frames_while_clamped_are_not_counted(tmp_path):
+    errors = geometric(-6e-9, 0.4, 60, pen_frame=10)
+    errors[11] = 3e-9
+    result = figures(tmp_path, errors, codes=False, missed=(10,), clamped=(10,))
+    assert result["clamp_frames"] == 2
+    assert result["reversals"] == 0
+
+
+def test_first_frame_of_a_code_gives_the_settling_error_and_not_the_inl(tmp_path):
+    errors = geometric(-6e-9, 0.4, 70, pen_frame=2)
+    result = figures(tmp_path, errors, delays=code_frames(24, settling={64: -0.5, 8: 0.3}), pen_frame=2)
+    assert result["settle_lsb"] == pytest.approx(0.5, abs=0.01)
+    assert result["inl_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_a_code_held_one_frame_fails(tmp_path):
+    errors = geometric(-6e-9, 0.4, 70, pen_frame=2)
+    delays = code_frames(24)
+    del delays[24 + 2 * 5 + 1]
+    with pytest.raises(timing_figures.DataError, match="second frame"):
+        figures(tmp_path, errors, delays=delays, pen_frame=2)
+
+
 def test_span_and_inl_pick_the_worst_code_in_either_order(tmp_path):
-    errors = geometric(-6e-9, 0.4, 60, pen_frame=2)
+    errors = geometric(-6e-9, 0.4, 70, pen_frame=2)
     low = figures(tmp_path, errors, delays=code_frames(24, {32: 0.7, 96: -0.4}), pen_frame=2)
     high = figures(tmp_path, errors, delays=code_frames(24, {32: -0.4, 96: 0.7}), pen_frame=2)
     assert low["span_ns"] == pytest.approx(127 * STEP * 1e9, abs=1e-4)
@@ -147,7 +184,7 @@ def test_no_lock_fails(tmp_path):
 
 def test_codes_before_lock_are_not_used(tmp_path):
     errors = geometric(-6e-9, 0.4, 40, pen_frame=2)
-    with pytest.raises(timing_figures.DataError, match="codes"):
+    with pytest.raises(timing_figures.DataError, match="second frame"):
         figures(tmp_path, errors, delays=code_frames(4), pen_frame=2)
 
 

@@ -17,11 +17,14 @@ SLOPE_LOW = 0.15
 SLOPE_HIGH = 0.45
 
 # distances from the settled error in this range give the small-signal loop gain
-GAIN_MIN_ERROR = 50e-12
+GAIN_MIN_ERROR = 100e-12
 GAIN_MAX_ERROR = 1e-9
 
-# the unit threshold is compared at this time into a frame, before any pump pulse
-UNIT_SAMPLE = 9e-9
+# frames averaged for the static error
+STATIC_FRAMES = 5
+
+# the unit threshold is compared just before a frame starts, where no comparator is near its threshold
+UNIT_SAMPLE = -0.5e-9
 
 COLUMNS = ["time", "v(en)", "v(ra)", "v(rb)", "v(fa)", "v(fb)", "v(tck)", "v(lat)",
            "v(pen)", "v(clamp)", "v(vctrl)", "code", "units", "ramp"]
@@ -246,6 +249,24 @@ def analyse(table, with_codes=True, after=0.0):
         raise DataError("a locked frame lacks a replica edge", figures)
     settled = sum(locked) / len(locked)
     figures["lock_error_ps"] = settled * 1e12
+
+    # the loop's own balance, before the delay code first changes
+    idle = frames[lock_index:]
+    first_code = idle[0]["code"]
+    for index, frame in enumerate(idle):
+        if frame["code"] != first_code:
+            idle = idle[:index]
+            break
+    idle = [frame["error"] for frame in idle if frame["error"] is not None][-STATIC_FRAMES:]
+    if len(idle) < STATIC_FRAMES:
+        raise DataError("fewer than five locked frames before the code sweep", figures)
+    static = sum(idle) / len(idle)
+    figures["static_error_ps"] = static * 1e12
+    if with_codes:
+        swept = [frame["error"] for frame in frames[lock_index:] if frame["code"] != first_code
+                 and frame["error"] is not None]
+        if swept:
+            figures["sweep_shift_ps"] = max(abs(error - static) for error in swept) * 1e12
 
     gain = loop_gain(frames, first_pumped, settled)
     if gain is None:

@@ -136,6 +136,15 @@ def test_loop_gain_and_static_error_around_an_offset_lock(tmp_path):
     assert result["lock_error_ps"] == pytest.approx(-60, abs=0.5)
 
 
+def test_static_error_is_read_before_the_code_sweep(tmp_path):
+    errors = [-60e-12 + (-6e-9 + 60e-12) * 0.6 ** k for k in range(80)]
+    errors[42:] = [error + 50e-12 for error in errors[42:]]
+    result = figures(tmp_path, errors, delays=code_frames(40), pen_frame=0)
+    assert result["static_error_ps"] == pytest.approx(-60, abs=0.5)
+    assert result["lock_error_ps"] == pytest.approx(-10, abs=0.5)
+    assert result["sweep_shift_ps"] == pytest.approx(50, abs=0.5)
+
+
 def test_frames_while_clamped_are_not_counted(tmp_path):
     errors = geometric(-6e-9, 0.4, 60, pen_frame=10)
     errors[11] = 3e-9
@@ -184,7 +193,7 @@ def test_no_lock_fails(tmp_path):
 
 def test_codes_before_lock_are_not_used(tmp_path):
     errors = geometric(-6e-9, 0.4, 40, pen_frame=2)
-    with pytest.raises(timing_figures.DataError, match="second frame"):
+    with pytest.raises(timing_figures.DataError, match="second frame|before the code sweep"):
         figures(tmp_path, errors, delays=code_frames(4), pen_frame=2)
 
 

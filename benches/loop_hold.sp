@@ -1,8 +1,8 @@
-fretrace loop hold: clk stopped high for 0.5 us with the loop locked, then relock
-* vctrl starts at its lock value at the typical corner (0.74 V in the timing bench) so
-* that the loop is locked before the clock stops. Frames start at the clk edges at
-* 12 ns + k x 20 ns here, so clk stops 2.5 ns into a frame, before replica B is
-* released: replica A fires and its dn pulse is never cleared
+fretrace loop hold: clk stopped high for 0.5 us just after the pump starts, then relock
+* vctrl starts at the typical lock value (0.74 V in the timing bench). Frames start at the clk
+* edges at 12 ns + k x 20 ns here, so clk stops 2.5 ns into a frame, before replica B is
+* released: replica A fires and its dn pulse is never cleared. At ss, where 0.74 V is below
+* lock, the clamp set in the frame before holds vctrl at the clamp level through the stop.
 
 .param tclk_hold=414.5n tclk_resume=914.5n vctrl_lock=0.74
 .include $ROOT/benches/loop_setup.sp

@@ -14,6 +14,8 @@ Each transient bench of the delay loop was rerun once at tt with its largest tim
 | timing | static_error_ps | -2.6 ps | +19.0 ps | 39 ps |
 | loop_clamp | zero_lock_us, half_lock_us | 0.596, 0.596 us at 100 ps | 0.596, 0.576 us | 1.5 us |
 | loop_clamp | zero_reversals, half_reversals | 0, 0 | 0, 0 | 0 |
+| loop_hold | hold_lock_us | 0.271 us at 100 ps | 0.271 us | 1.5 us |
+| loop_hold | hold_reversals | 0 | 0 | 0 |
 | clkgen | start_skew_ps | -1.18 ps at 0.5 ns | -1.50 ps | 20 ps |
 | clkgen | runts, awake_after_sleep | 0, 0 | 0, 0 | 0 |
 | cp | clamp_ua | 45.5 uA at 20 ns and 1 ns | 45.3 uA | 28 uA |

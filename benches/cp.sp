@@ -1,8 +1,9 @@
 cp: ft_cp converter range, pump steps and charge balance, clamp level, hold and sleep
-* xa: vctrl ramped slowly from 0 V to vdd for the converter. xp: vctrl held at the lock level
-* of this corner for the pump charges, in a second run. xf: vctrl free for the pump steps, then 10 us asleep. xk: vctrl free from 0 V
-* into a clamp of three frames. xc: vctrl free from 1.6 V with the pump not started, against the ceiling.
-* Each cell takes its pump bias from its own ft_bias, fed from a pfet_01v8 mirror on vdd.
+* xa: vctrl ramped slowly from 0 V to vdd for the converter. xp: vctrl held, in a second run,
+* where the converter gives 20 uA, for the pump charges. xf: vctrl free for the pump steps, then
+* 10 us asleep and awake again. xk: vctrl free from 0 V into a clamp of three frames. xc: vctrl
+* free from 1.6 V with the pump not started, against the ceiling. Each cell takes its pump bias
+* from its own ft_bias, fed from a pfet_01v8 mirror on vdd.
 
 .param tedge=100p
 
@@ -210,7 +211,7 @@ echo "clamp_ua = $&clamp_ua"
 echo "ceiling_v = $&vc"
 echo "ceiling_ua = $&ceiling_ua"
 
-* pump charges with vctrl held at the lock level
+* pump charges with vctrl held where the converter gives 20 uA
 alter vcp dc = $lock_level
 tran 0.1n 710n 0 1n
 let qup = 1

@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 20 260 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {follower clamp holds o just under the trip point before the crossing} -20 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=Mb1p
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -203,6 +203,7 @@ C {devices/lab_pin.sym} 220 290 0 0 {name=l53 sig_type=std_logic lab=ob2}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l54 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 260 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {L=0.18 for sleep leakage, 1.4 nA/um at ff and 85 C} 180 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=Mb1n
 W=0.5
 L=0.15
@@ -218,7 +219,7 @@ C {devices/lab_pin.sym} 420 290 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 260 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=Mb2p
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -244,7 +245,7 @@ C {devices/lab_pin.sym} 820 290 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 260 0 0 {name=Mb3p
 W=4
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -271,7 +272,7 @@ C {devices/lab_pin.sym} 1220 290 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 260 0 0 {name=Mcls
 W=2
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

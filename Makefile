@@ -9,9 +9,9 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/ft_*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all deps netlists sequencer synth capture plots test sequencer-bench sequencer-reset clean
+.PHONY: all deps netlists sequencer synth layout capture plots test sequencer-bench sequencer-reset clean
 
-all: netlists sequencer synth
+all: netlists sequencer synth layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,15 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(@D) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+layout: $(BUILD)/layout/ft_vsdg.gds
+
+# the delay generator, drawn by its script from the kit's device generators
+$(BUILD)/layout/ft_vsdg.gds: layout/ft_vsdg.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/ft_vsdg.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s $@ || { cat $(@D)/magic.log; exit 1; }
 
 sequencer: $(BUILD)/sim/ft_sequencer_cosim.vvp
 

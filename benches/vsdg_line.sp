@@ -3,6 +3,8 @@ delay generator threshold line at the timing bench's codes
 * the main threshold over codes 0 to 120 in steps of 8 and 127, in LSB of the threshold step
 
 .include $ROOT/spice/ft_vsdg.spice
+.include $ROOT/build/netlist/ft_bias.spice
+.include $ROOT/build/netlist/ft_cp.spice
 .csparam vsup = {vdd}
 
 Vdd vdd 0 {vdd}

@@ -18,21 +18,4 @@ Xcompm vdd vss pwrb rampm vth vbp vbn vcn tck ft_ctcomp
 Xcompa vdd vss pwrb rampa vtha vbp vbn vcn fa ft_ctcomp
 Xcompb vdd vss pwrb rampb vthb vbp vbn vcn fb ft_ctcomp
 
-* wire estimates
-Cwrm rampm vss 15f
-Cwra rampa vss 15f
-Cwrb rampb vss 15f
-Cwrd rampd vss 15f
-Cwth vth vss 25f
-Cwtha vtha vss 25f
-Cwthb vthb vss 25f
-Cwra_ ra vss 30f
-Cwrb_ rb vss 30f
-Cwgr vgr vss 40f
-Cwcr vcr vss 40f
-Cwbu vbu vss 200f
-Cwbc vbc vss 100f
-Cwtck tck vss 10f
-Cwfa fa vss 10f
-Cwfb fb vss 10f
 .ends

@@ -475,14 +475,6 @@ C {devices/lab_pin.sym} 2000 490 0 0 {name=l617 sig_type=std_logic lab=vtha}
 C {devices/lab_pin.sym} 2000 550 0 0 {name=l618 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 520 0 0 {name=l619 sig_type=std_logic lab=vss}
 T {10 kOhm, wide for matching between thresholds} 1980 565 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 520 0 0 {name=Cwa
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2200 490 0 0 {name=l620 sig_type=std_logic lab=vtha}
-C {devices/lab_pin.sym} 2200 550 0 0 {name=l621 sig_type=std_logic lab=vss}
-T {wire estimate} 2180 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=Mbaseb
 W=20
 L=1
@@ -520,19 +512,108 @@ C {devices/lab_pin.sym} 400 750 0 0 {name=l630 sig_type=std_logic lab=vthb}
 C {devices/lab_pin.sym} 400 810 0 0 {name=l631 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 780 0 0 {name=l632 sig_type=std_logic lab=vss}
 T {10 kOhm, wide for matching between thresholds} 380 825 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 780 0 0 {name=Cwb
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 750 0 0 {name=l633 sig_type=std_logic lab=vthb}
-C {devices/lab_pin.sym} 600 810 0 0 {name=l634 sig_type=std_logic lab=vss}
-T {wire estimate} 580 825 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 780 0 0 {name=Cwu
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 750 0 0 {name=l635 sig_type=std_logic lab=vbu}
-C {devices/lab_pin.sym} 800 810 0 0 {name=l636 sig_type=std_logic lab=vss}
-T {wire estimate} 780 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=Mps0
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l3000 sig_type=std_logic lab=ga0}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l3001 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l3002 sig_type=std_logic lab=vtha}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l3003 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=Mps1
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1130 0 0 {name=l3004 sig_type=std_logic lab=ga1}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l3005 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 1070 0 0 {name=l3006 sig_type=std_logic lab=vtha}
+C {devices/lab_pin.sym} 220 1100 0 0 {name=l3007 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=Mps2
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1130 0 0 {name=l3008 sig_type=std_logic lab=ga2}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=l3009 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 1070 0 0 {name=l3010 sig_type=std_logic lab=vtha}
+C {devices/lab_pin.sym} 420 1100 0 0 {name=l3011 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=Mps3
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1130 0 0 {name=l3012 sig_type=std_logic lab=ga3}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=l3013 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=l3014 sig_type=std_logic lab=vtha}
+C {devices/lab_pin.sym} 620 1100 0 0 {name=l3015 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=Mps4
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1130 0 0 {name=l3016 sig_type=std_logic lab=ga4}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l3017 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 1070 0 0 {name=l3018 sig_type=std_logic lab=vtha}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l3019 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=Mps5
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 1130 0 0 {name=l3020 sig_type=std_logic lab=ga5}
+C {devices/lab_pin.sym} 980 1100 0 0 {name=l3021 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 1070 0 0 {name=l3022 sig_type=std_logic lab=vtha}
+C {devices/lab_pin.sym} 1020 1100 0 0 {name=l3023 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=Mps6
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1130 0 0 {name=l3024 sig_type=std_logic lab=ga6}
+C {devices/lab_pin.sym} 1180 1100 0 0 {name=l3025 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1070 0 0 {name=l3026 sig_type=std_logic lab=vtha}
+C {devices/lab_pin.sym} 1220 1100 0 0 {name=l3027 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1100 0 0 {name=Mps7
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 1130 0 0 {name=l3028 sig_type=std_logic lab=ga7}
+C {devices/lab_pin.sym} 1380 1100 0 0 {name=l3029 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 1070 0 0 {name=l3030 sig_type=std_logic lab=vtha}
+C {devices/lab_pin.sym} 1420 1100 0 0 {name=l3031 sig_type=std_logic lab=vdd}
+T {pfet half of the steering switch, passes thresholds above 0.55 V at ss} -20 1145 0 0 0.2 0.2 {}

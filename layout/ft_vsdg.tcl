@@ -1,0 +1,418 @@
+# ft_vsdg layout from the kit's device generators. Devices sit in rows, each with a
+# channel of metal3 tracks below (drains, sources and bodies) and above (gates); metal2
+# drops reach the tracks, and metal4 spines on the left join a net's tracks.
+
+set top ft_vsdg
+snap internal
+drc off
+cellname create $top
+load $top
+
+proc um {value} { return [expr {int(round($value * 200.0))}] }
+
+set track_pitch [um 0.8]
+set spine_pitch [um 1.0]
+set clearance [um 0.8]
+set device_gap [um 1.5]
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# device cells and their terminals
+
+proc read_rects {file} {
+    set rects [dict create]
+    set layer ""
+    set handle [open $file]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $handle
+    return $rects
+}
+
+proc center {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+
+# returns {cell bbox terminals}; a terminal is {role x y direction}
+proc device_cell {kind params} {
+    global top device_cells
+    set key "$kind $params"
+    if {[info exists device_cells($key)]} { return $device_cells($key) }
+    set cell [magic::gencell_makecell sky130::$kind {*}$params]
+    load $cell
+    save $cell
+    load $top
+    set rects [read_rects $cell.mag]
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    dict for {layer list} $rects {
+        if {$layer eq "checkpaint"} { continue }
+        foreach rect $list {
+            set x1 [expr {min($x1, [lindex $rect 0])}]
+            set y1 [expr {min($y1, [lindex $rect 1])}]
+            set x2 [expr {max($x2, [lindex $rect 2])}]
+            set y2 [expr {max($y2, [lindex $rect 3])}]
+        }
+    }
+    set terminals {}
+    if {[string match *fet* $kind]} {
+        set contacts {}
+        foreach layer {ndiffc pdiffc} {
+            if {[dict exists $rects $layer]} { set contacts [concat $contacts [dict get $rects $layer]] }
+        }
+        set contacts [lsort -integer -index 0 $contacts]
+        lassign [center [lindex $contacts 0]] dx dy
+        lassign [center [lindex $contacts 1]] sx sy
+        lappend terminals [list D $dx $dy down] [list S $sx $sy down]
+        set gate [lindex [dict get $rects polycont] 0]
+        lappend terminals [list G [lindex [center $gate] 0] [expr {[lindex $gate 3] + [um 0.13]}] up]
+        set ring [lindex [lsort -integer -index 0 [dict get $rects metal1]] 0]
+        lappend terminals [list B [expr {[lindex $ring 0] + [um 0.115]}] $dy down]
+    } elseif {[string match *res* $kind]} {
+        set ends [lsort -integer -index 1 [dict get $rects xpolycontact]]
+        lassign [center [lindex $ends 0]] ax ay
+        lassign [center [lindex $ends 1]] bx by
+        lappend terminals [list A $ax $ay down] [list Z $bx $by up]
+        set ring [lindex [lsort -integer -index 0 [dict get $rects metal1]] 0]
+        lappend terminals [list B [expr {[lindex $ring 0] + [um 0.115]}] $ay down]
+    } else {
+        set plate [lindex [dict get $rects mimcapcontact] 0]
+        lappend terminals [list T [lindex [center $plate] 0] [expr {[lindex $plate 3] - [um 1]}] up]
+        set strip [lindex [dict get $rects via3] 0]
+        lappend terminals [list M [lindex [center $strip] 0] [expr {[lindex $strip 1] + [um 0.5]}] down]
+    }
+    set device_cells($key) [list $cell [list $x1 $y1 $x2 $y2] $terminals]
+    return $device_cells($key)
+}
+
+proc nfet {w l} { return [list sky130_fd_pr__nfet_01v8 [list w $w l $l nf 1 guard 1 topc 1 botc 0 viagl 100]] }
+proc pfet {w l} { return [list sky130_fd_pr__pfet_01v8 [list w $w l $l nf 1 guard 1 topc 1 botc 0 viagl 100]] }
+proc lvt {w l} { return [list sky130_fd_pr__pfet_01v8_lvt [list w $w l $l nf 1 guard 1 topc 1 botc 0 viagl 100]] }
+proc mim {w l} { return [list sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] }
+proc poly {l} { return [list sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $l guard 1 viagl 100]] }
+
+# a row entry is {device nets}, nets as {D net G net S net B net} and so on. Every
+# device keeps the schematic's single finger, since the models bin on finger width.
+set rows {}
+set row {}
+proc add {device nets} {
+    global row
+    lappend row [list $device $nets]
+}
+proc end_row {} {
+    global rows row
+    lappend rows $row
+    set row {}
+}
+proc mos {d g s b} { return [list D $d G $g S $s B $b] }
+
+# ramp capacitors with a dummy at each end, then the ramp sources and resets
+set ramps {m ra rampm vgr vcr a ra rampa vgr vcr b rb rampb vgr vcr d rb rampd vdd vdd}
+add [mim 14 14] {T vss M vss}
+foreach {name rel ramp gate cascode} $ramps { add [mim 14 14] [list T $ramp M vss] }
+add [mim 14 14] {T vss M vss}
+end_row
+
+add [pfet 8 1] [mos vdd vdd vdd vdd]
+foreach {name rel ramp gate cascode} $ramps { add [pfet 8 1] [mos src$name $gate vdd vdd] }
+add [pfet 8 1] [mos vdd vdd vdd vdd]
+foreach {name rel ramp gate cascode} $ramps { add [pfet 8 0.5] [mos $ramp $cascode src$name vdd] }
+end_row
+
+foreach {name rel ramp gate cascode} $ramps {
+    add [nfet 2 0.15] [mos $ramp rst$name vss vss]
+    add [pfet 2 0.15] [mos rst$name $rel vdd vdd]
+    add [nfet 1 0.15] [mos rst$name $rel vss vss]
+}
+end_row
+
+# comparators, the middle one mirrored
+proc comparator {name plus minus out mirrored} {
+    global row
+    set start [llength $row]
+    add [pfet 60 1] [mos tail$name vbp vdd vdd]
+    add [lvt 24 0.35] [mos fp$name $plus tail$name tail$name]
+    add [lvt 24 0.35] [mos fm$name $minus tail$name tail$name]
+    add [nfet 28 1] [mos fp$name vbn vss vss]
+    add [nfet 28 1] [mos fm$name vbn vss vss]
+    add [nfet 6 0.5] [mos dio$name vcn fp$name vss]
+    add [nfet 6 0.5] [mos o$name vcn fm$name vss]
+    add [pfet 2 0.25] [mos dio$name dio$name vdd vdd]
+    add [pfet 2 0.25] [mos o$name dio$name vdd vdd]
+    add [nfet 0.5 0.15] [mos o$name pwrb vss vss]
+    add [pfet 0.42 1] [mos ob$name o$name vdd vdd]
+    add [nfet 0.42 1] [mos ob$name o$name vss vss]
+    add [nfet 1 0.15] [mos clps$name ob$name o$name vss]
+    add [pfet 2 0.18] [mos clps$name pwrb vdd vdd]
+    add [pfet 1 0.18] [mos ob2$name ob$name vdd vdd]
+    add [nfet 0.5 0.15] [mos ob2$name ob$name vss vss]
+    add [pfet 1 0.18] [mos ob3$name ob2$name vdd vdd]
+    add [nfet 0.5 0.15] [mos ob3$name ob2$name vss vss]
+    add [pfet 4 0.18] [mos $out ob3$name vdd vdd]
+    add [nfet 2 0.15] [mos $out ob3$name vss vss]
+    if {$mirrored} {
+        set row [concat [lrange $row 0 [expr {$start - 1}]] [lreverse [lrange $row $start end]]]
+    }
+    end_row
+}
+comparator m rampm vth tck 0
+comparator a rampa vtha fa 1
+comparator b rampb vthb fb 0
+
+# threshold loads with dummies, and the base currents
+add [poly 41] {A vss Z vss B vss}
+add [poly 41] {A vss Z vth B vss}
+add [poly 41] {A vss Z vtha B vss}
+add [poly 41] {A vss Z vthb B vss}
+add [poly 41] {A vss Z vss B vss}
+foreach {base out} {b vth ba vtha bb vthb} {
+    add [pfet 20 1] [mos $base vbp vdd vdd]
+    add [pfet 20 0.5] [mos $out vcp $base vdd]
+}
+end_row
+
+# replica A's cascodes, switches and dumps, and the code latch clock buffers
+foreach group {0 1 2 3 4 5 6 7} width {0.5 1 2 4 8 16 32 0.5} {
+    add [pfet $width 0.15] [mos ga$group vbc sa$group vdd]
+}
+end_row
+foreach group {0 1 2 3 4 5 6 7} width {0.42 0.42 0.42 0.42 0.5 1 2 0.42} {
+    add [nfet $width 0.15] [mos ga$group vdd vtha vss]
+    add [pfet [expr {2 * $width}] 0.15] [mos ga$group vss vtha vdd]
+    add [nfet $width 0.15] [mos ga$group vss vss vss]
+}
+add [pfet 1 0.25] [mos latb lat vdd vdd]
+add [nfet 0.5 0.15] [mos latb lat vss vss]
+add [pfet 1 0.25] [mos latt latb vdd vdd]
+add [nfet 0.5 0.15] [mos latt latb vss vss]
+end_row
+
+# code latch, cascode and switch of each main group
+foreach bit {0 1 2 3 4 5 6} width {0.5 1 2 4 8 16 32} switch {0.42 0.42 0.42 0.42 0.5 1 2} {
+    add [nfet 0.42 0.15] [mos x$bit latt d$bit vss]
+    add [pfet 0.42 0.25] [mos x$bit latb d$bit vdd]
+    add [pfet 0.42 0.25] [mos xb$bit x$bit vdd vdd]
+    add [pfet 0.42 0.25] [mos xb$bit pwr vdd vdd]
+    add [nfet 0.42 0.15] [mos xb$bit x$bit n$bit vss]
+    add [nfet 0.42 0.15] [mos n$bit pwr vss vss]
+    add [pfet 0.42 0.25] [mos xf$bit xb$bit vdd vdd]
+    add [nfet 0.42 0.15] [mos xf$bit xb$bit vss vss]
+    add [nfet 0.42 0.15] [mos x$bit latb xf$bit vss]
+    add [pfet 0.42 0.25] [mos x$bit latt xf$bit vdd]
+    add [pfet 1 0.25] [mos q$bit xb$bit vdd vdd]
+    add [nfet 0.5 0.15] [mos q$bit xb$bit vss vss]
+    add [pfet $width 0.15] [mos g$bit vbc s$bit vdd]
+    add [nfet $switch 0.15] [mos g$bit q$bit vth vss]
+    add [pfet [expr {2 * $switch}] 0.15] [mos g$bit xb$bit vth vdd]
+    add [nfet $switch 0.15] [mos g$bit xb$bit vss vss]
+    end_row
+}
+
+# unit array: the 255 units and a spare in 16 by 16 sites, point symmetric about the
+# centre, inside a ring of dummies. Sites are dealt in order of distance from the
+# centre to the group furthest behind its share, so every group spreads evenly.
+set groups {}
+foreach count {2 4 8 16 32 64} bit {1 2 3 4 5 6} {
+    lappend groups s$bit [expr {$count / 2}] sa$bit [expr {$count / 2}]
+}
+set pairs {}
+for {set i 0} {$i < 16} {incr i} {
+    for {set j 0} {$j < 16} {incr j} {
+        if {$i * 16 + $j < (15 - $i) * 16 + (15 - $j)} {
+            lappend pairs [list [expr {hypot($i - 7.5, $j - 7.5)}] $i $j]
+        }
+    }
+}
+set pairs [lsort -real -index 0 $pairs]
+set singles {s0 sa0 sa7 vdd}
+foreach pair [lrange $pairs 0 1] {
+    lassign $pair radius i j
+    set site($i,$j) [lindex $singles 0]
+    set site([expr {15 - $i}],[expr {15 - $j}]) [lindex $singles 1]
+    set singles [lrange $singles 2 end]
+}
+foreach {net count} $groups { set dealt($net) 0 }
+foreach pair [lrange $pairs 2 end] {
+    lassign $pair radius i j
+    set best ""
+    set best_share 2.0
+    foreach {net count} $groups {
+        set share [expr {double($dealt($net)) / $count}]
+        if {$share < $best_share} { set best $net; set best_share $share }
+    }
+    incr dealt($best)
+    set site($i,$j) $best
+    set site([expr {15 - $i}],[expr {15 - $j}]) $best
+}
+for {set i -1} {$i <= 16} {incr i} {
+    for {set j -1} {$j <= 16} {incr j} {
+        if {[info exists site($i,$j)] && $site($i,$j) ne "vdd"} {
+            add [pfet 1 2] [mos $site($i,$j) vbu vdd vdd]
+        } else {
+            add [pfet 1 2] [mos vdd vdd vdd vdd]
+        }
+    }
+    end_row
+}
+
+# placement: channels and rows from the bottom up
+set y 0
+set placed {}
+set tracks [dict create]
+foreach row $rows {
+    set below {}
+    set above {}
+    set low 0
+    set high 0
+    set gap $clearance
+    foreach entry $row {
+        lassign $entry device nets
+        if {[lindex $device 0] eq "sky130_fd_pr__cap_mim_m3_1"} { set gap [um 1.8] }
+        lassign [device_cell {*}$device] cell bbox terminals
+        set low [expr {min($low, [lindex $bbox 1])}]
+        set high [expr {max($high, [lindex $bbox 3])}]
+        foreach terminal $terminals {
+            lassign $terminal role tx ty direction
+            set net [dict get $nets $role]
+            if {$direction eq "down"} {
+                if {$net ni $below} { lappend below $net }
+            } elseif {$net ni $above} {
+                lappend above $net
+            }
+        }
+    }
+    set below [lsort $below]
+    set above [lsort $above]
+    set index 0
+    foreach net $below {
+        dict set row_tracks down $net [expr {$y + $clearance + $index * $track_pitch}]
+        incr index
+    }
+    set center [expr {$y + $clearance + $gap + ([llength $below] - 1) * $track_pitch - $low}]
+    set ceiling [expr {$center + $high + $gap}]
+    set index 0
+    foreach net $above {
+        dict set row_tracks up $net [expr {$ceiling + $index * $track_pitch}]
+        incr index
+    }
+    lappend placed [list $row $center $row_tracks]
+    unset row_tracks
+    set y [expr {$ceiling + ([llength $above] - 1) * $track_pitch + $clearance}]
+}
+
+# spines: a net with tracks in more than one channel gets a metal4 column, and
+# columns are shared by nets whose spans do not overlap
+set spans [dict create]
+foreach entry $placed {
+    lassign $entry row center row_tracks
+    dict for {direction list} $row_tracks {
+        dict for {net ty} $list { dict lappend spans $net $ty }
+    }
+}
+set intervals {}
+dict for {net list} $spans {
+    if {[llength $list] > 1} {
+        lappend intervals [list $net [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
+    }
+}
+set column_ends {}
+foreach interval [lsort -integer -index 1 $intervals] {
+    lassign $interval net low high
+    set column -1
+    for {set c 0} {$c < [llength $column_ends]} {incr c} {
+        if {[lindex $column_ends $c] < $low - [um 2]} { set column $c; break }
+    }
+    if {$column < 0} {
+        set column [llength $column_ends]
+        lappend column_ends $high
+    } else {
+        lset column_ends $column $high
+    }
+    set spine($net) [expr {[um 1] + $column * $spine_pitch}]
+    set spine_span($net) [list $low $high]
+}
+set x_start [expr {[um 3] + [llength $column_ends] * $spine_pitch}]
+
+# devices, drops and tracks
+set label_done [dict create]
+foreach entry $placed {
+    lassign $entry row center row_tracks
+    set x $x_start
+    set reach [dict create]
+    foreach item $row {
+        lassign $item device nets
+        lassign [device_cell {*}$device] cell bbox terminals
+        set origin [expr {$x - [lindex $bbox 0]}]
+        box values $origin $center $origin $center
+        getcell $cell child 0 0
+        foreach terminal $terminals {
+            lassign $terminal role tx ty direction
+            set net [dict get $nets $role]
+            set px [expr {$origin + $tx}]
+            set py [expr {$center + $ty}]
+            set ty [dict get $row_tracks $direction $net]
+            set sign [expr {$direction eq "down" ? -1 : 1}]
+            if {[lindex $device 0] eq "sky130_fd_pr__cap_mim_m3_1"} {
+                paint_box metal4 [expr {$px - 40}] $py [expr {$px + 40}] [expr {$ty + $sign * 42}]
+                paint_box via3 [expr {$px - 32}] [expr {$ty - 32}] [expr {$px + 32}] [expr {$ty + 32}]
+            } else {
+                paint_box metal1 [expr {$px - 26}] [expr {$py - 32}] [expr {$px + 26}] [expr {$py + 32}]
+                paint_box metal2 [expr {$px - 26}] [expr {$py - $sign * 32}] [expr {$px + 26}] [expr {$ty + $sign * 37}]
+                paint_box via1 [expr {$px - 26}] [expr {$py - 26}] [expr {$px + 26}] [expr {$py + 26}]
+                paint_box metal2 [expr {$px - 28}] [expr {$ty - 37}] [expr {$px + 28}] [expr {$ty + 37}]
+                paint_box via2 [expr {$px - 28}] [expr {$ty - 28}] [expr {$px + 28}] [expr {$ty + 28}]
+            }
+            set key "$direction $net"
+            set low [expr {[dict exists $reach $key] ? min([lindex [dict get $reach $key] 0], $px) : $px}]
+            set high [expr {[dict exists $reach $key] ? max([lindex [dict get $reach $key] 1], $px) : $px}]
+            dict set reach $key [list $low $high]
+        }
+        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
+    }
+    dict for {key span} $reach {
+        lassign $key direction net
+        set ty [dict get $row_tracks $direction $net]
+        lassign $span low high
+        if {[info exists spine($net)]} { set low $spine($net) }
+        paint_box metal3 [expr {$low - 60}] [expr {$ty - 40}] [expr {$high + 60}] [expr {$ty + 40}]
+        if {[info exists spine($net)]} {
+            set sx $spine($net)
+            paint_box via3 [expr {$sx - 32}] [expr {$ty - 32}] [expr {$sx + 32}] [expr {$ty + 32}]
+        } elseif {![dict exists $label_done $net]} {
+            dict set label_done $net [list metal3 [expr {$low + 60}] $ty]
+        }
+    }
+}
+foreach net [array names spine] {
+    lassign $spine_span($net) low high
+    set sx $spine($net)
+    paint_box metal4 [expr {$sx - 40}] [expr {$low - 50}] [expr {$sx + 40}] [expr {$high + 50}]
+    dict set label_done $net [list metal4 $sx $low]
+}
+
+# ports and the nets that benches probe
+set ports {vdd vss pwr pwrb ra rb lat d0 d1 d2 d3 d4 d5 d6 vgr vcr tck fa fb vbn vcn vbp vcp vbu vbc}
+set index 1
+foreach net [concat $ports {rampm rampa rampb vth vtha vthb}] {
+    lassign [dict get $label_done $net] layer lx ly
+    box values $lx $ly $lx $ly
+    label $net c $layer
+    if {$net in $ports} {
+        port make $index
+        incr index
+    }
+}
+
+select top cell
+box values {*}[box values]
+save $top
+gds write $top
+puts "layout: [llength $placed] rows, [llength $column_ends] spine columns"
+quit -noprompt

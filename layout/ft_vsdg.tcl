@@ -10,8 +10,8 @@ load $top
 
 proc um {value} { return [expr {int(round($value * 200.0))}] }
 
-set track_pitch [um 0.8]
-set spine_pitch [um 1.0]
+set track_pitch [um 1.6]
+set spine_pitch [um 3.0]
 set clearance [um 0.8]
 set device_gap [um 1.5]
 
@@ -102,9 +102,9 @@ proc poly {l} { return [list sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $l gu
 # device keeps the schematic's single finger, since the models bin on finger width.
 set rows {}
 set row {}
-proc add {device nets} {
+proc add {device nets {at ""}} {
     global row
-    lappend row [list $device $nets]
+    lappend row [list $device $nets $at]
 }
 proc end_row {} {
     global rows row
@@ -113,36 +113,59 @@ proc end_row {} {
 }
 proc mos {d g s b} { return [list D $d G $g S $s B $b] }
 
-# ramp capacitors with a dummy at each end, then the ramp sources and resets
+# ramps in columns of equal pitch, each column a copy of the others, so that the four
+# ramp nodes carry the same wiring: capacitors with a dummy column at each end, sources,
+# resets, and the comparators above them. The spines of the ramp and input pair nets
+# sit at fixed places left of each column.
+set pitch 72
 set ramps {m ra rampm vgr vcr a ra rampa vgr vcr b rb rampb vgr vcr d rb rampd vdd vdd}
-add [mim 14 14] {T vss M vss}
-foreach {name rel ramp gate cascode} $ramps { add [mim 14 14] [list T $ramp M vss] }
-add [mim 14 14] {T vss M vss}
-end_row
-
-add [pfet 8 1] [mos vdd vdd vdd vdd]
-foreach {name rel ramp gate cascode} $ramps { add [pfet 8 1] [mos src$name $gate vdd vdd] }
-add [pfet 8 1] [mos vdd vdd vdd vdd]
-foreach {name rel ramp gate cascode} $ramps { add [pfet 8 0.5] [mos $ramp $cascode src$name vdd] }
-end_row
-
+add [mim 14 14] {T vss M vss} 0
+set column 1
 foreach {name rel ramp gate cascode} $ramps {
-    add [nfet 2 0.15] [mos $ramp rst$name vss vss]
+    add [mim 14 14] [list T $ramp M vss] [expr {$column * $pitch}]
+    set ramp_spine($ramp) [expr {$column * $pitch - 1.5}]
+    incr column
+}
+add [mim 14 14] {T vss M vss} [expr {$column * $pitch}]
+end_row
+
+add [pfet 8 1] [mos vdd vdd vdd vdd] 0
+set column 1
+foreach {name rel ramp gate cascode} $ramps {
+    add [pfet 8 1] [mos src$name $gate vdd vdd] [expr {$column * $pitch}]
+    add [pfet 8 0.5] [mos $ramp $cascode src$name vdd]
+    incr column
+}
+add [pfet 8 1] [mos vdd vdd vdd vdd] [expr {$column * $pitch}]
+end_row
+
+set column 1
+foreach {name rel ramp gate cascode} $ramps {
+    add [nfet 2 0.15] [mos $ramp rst$name vss vss] [expr {$column * $pitch}]
     add [pfet 2 0.15] [mos rst$name $rel vdd vdd]
     add [nfet 1 0.15] [mos rst$name $rel vss vss]
+    incr column
 }
 end_row
 
-# comparators, the middle one mirrored
-proc comparator {name plus minus out mirrored} {
-    global row
-    set start [llength $row]
-    add [pfet 60 1] [mos tail$name vbp vdd vdd]
-    add [lvt 24 0.35] [mos fp$name $plus tail$name tail$name]
+# comparators: input stage over the ramp columns and the rest in the row above, each
+# comparator a translated copy of the others
+set column 1
+foreach {name plus minus} {m rampm vth a rampa vtha b rampb vthb} {
+    add [lvt 24 0.35] [mos fp$name $plus tail$name tail$name] [expr {$column * $pitch}]
     add [lvt 24 0.35] [mos fm$name $minus tail$name tail$name]
+    add [pfet 60 1] [mos tail$name vbp vdd vdd]
     add [nfet 28 1] [mos fp$name vbn vss vss]
     add [nfet 28 1] [mos fm$name vbn vss vss]
-    add [nfet 6 0.5] [mos dio$name vcn fp$name vss]
+    set ramp_spine(fp$name) [expr {$column * $pitch - 3.0}]
+    set ramp_spine(fm$name) [expr {$column * $pitch - 4.5}]
+    incr column
+}
+end_row
+
+set column 1
+foreach {name out} {m tck a fa b fb} {
+    add [nfet 6 0.5] [mos dio$name vcn fp$name vss] [expr {$column * $pitch}]
     add [nfet 6 0.5] [mos o$name vcn fm$name vss]
     add [pfet 2 0.25] [mos dio$name dio$name vdd vdd]
     add [pfet 2 0.25] [mos o$name dio$name vdd vdd]
@@ -157,14 +180,9 @@ proc comparator {name plus minus out mirrored} {
     add [nfet 0.5 0.15] [mos ob3$name ob2$name vss vss]
     add [pfet 4 0.18] [mos $out ob3$name vdd vdd]
     add [nfet 2 0.15] [mos $out ob3$name vss vss]
-    if {$mirrored} {
-        set row [concat [lrange $row 0 [expr {$start - 1}]] [lreverse [lrange $row $start end]]]
-    }
-    end_row
+    incr column
 }
-comparator m rampm vth tck 0
-comparator a rampa vtha fa 1
-comparator b rampb vthb fb 0
+end_row
 
 # threshold loads with dummies, and the base currents
 add [poly 41] {A vss Z vss B vss}
@@ -215,18 +233,20 @@ foreach bit {0 1 2 3 4 5 6} width {0.5 1 2 4 8 16 32} switch {0.42 0.42 0.42 0.4
     end_row
 }
 
-# unit array: the 255 units and a spare in 16 by 16 sites, point symmetric about the
+# unit array: the 255 units and a spare in 32 by 8 sites, point symmetric about the
 # centre, inside a ring of dummies. Sites are dealt in order of distance from the
 # centre to the group furthest behind its share, so every group spreads evenly.
+set columns 32
+set lines 8
 set groups {}
 foreach count {2 4 8 16 32 64} bit {1 2 3 4 5 6} {
     lappend groups s$bit [expr {$count / 2}] sa$bit [expr {$count / 2}]
 }
 set pairs {}
-for {set i 0} {$i < 16} {incr i} {
-    for {set j 0} {$j < 16} {incr j} {
-        if {$i * 16 + $j < (15 - $i) * 16 + (15 - $j)} {
-            lappend pairs [list [expr {hypot($i - 7.5, $j - 7.5)}] $i $j]
+for {set i 0} {$i < $lines} {incr i} {
+    for {set j 0} {$j < $columns} {incr j} {
+        if {$i * $columns + $j < ($lines - 1 - $i) * $columns + ($columns - 1 - $j)} {
+            lappend pairs [list [expr {hypot(($i - ($lines - 1) / 2.0) * 1.4, $j - ($columns - 1) / 2.0)}] $i $j]
         }
     }
 }
@@ -235,7 +255,7 @@ set singles {s0 sa0 sa7 vdd}
 foreach pair [lrange $pairs 0 1] {
     lassign $pair radius i j
     set site($i,$j) [lindex $singles 0]
-    set site([expr {15 - $i}],[expr {15 - $j}]) [lindex $singles 1]
+    set site([expr {$lines - 1 - $i}],[expr {$columns - 1 - $j}]) [lindex $singles 1]
     set singles [lrange $singles 2 end]
 }
 foreach {net count} $groups { set dealt($net) 0 }
@@ -249,10 +269,10 @@ foreach pair [lrange $pairs 2 end] {
     }
     incr dealt($best)
     set site($i,$j) $best
-    set site([expr {15 - $i}],[expr {15 - $j}]) $best
+    set site([expr {$lines - 1 - $i}],[expr {$columns - 1 - $j}]) $best
 }
-for {set i -1} {$i <= 16} {incr i} {
-    for {set j -1} {$j <= 16} {incr j} {
+for {set i -1} {$i <= $lines} {incr i} {
+    for {set j -1} {$j <= $columns} {incr j} {
         if {[info exists site($i,$j)] && $site($i,$j) ne "vdd"} {
             add [pfet 1 2] [mos $site($i,$j) vbu vdd vdd]
         } else {
@@ -262,65 +282,187 @@ for {set i -1} {$i <= 16} {incr i} {
     end_row
 }
 
-# placement: channels and rows from the bottom up
-set y 0
+# placement along each row, and the rows that each net reaches
 set placed {}
-set tracks [dict create]
+set row_index 0
 foreach row $rows {
-    set below {}
-    set above {}
+    set x 0
     set low 0
     set high 0
     set gap $clearance
+    set items {}
     foreach entry $row {
-        lassign $entry device nets
-        if {[lindex $device 0] eq "sky130_fd_pr__cap_mim_m3_1"} { set gap [um 1.8] }
+        lassign $entry device nets at
         lassign [device_cell {*}$device] cell bbox terminals
+        if {$at ne ""} { set x [expr {max($x, [um $at])}] }
+        if {[lindex $device 0] eq "sky130_fd_pr__cap_mim_m3_1"} { set gap [um 1.8] }
         set low [expr {min($low, [lindex $bbox 1])}]
         set high [expr {max($high, [lindex $bbox 3])}]
+        set origin [expr {$x - [lindex $bbox 0]}]
+        set drops {}
         foreach terminal $terminals {
             lassign $terminal role tx ty direction
             set net [dict get $nets $role]
-            if {$direction eq "down"} {
-                if {$net ni $below} { lappend below $net }
-            } elseif {$net ni $above} {
-                lappend above $net
+            lappend drops [list $net $direction [expr {$origin + $tx}] $ty]
+            dict set reached $net $row_index 1
+        }
+        lappend items [list $device $cell $origin $drops]
+        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
+    }
+    lappend placed [list $items $low $high $gap $x]
+    incr row_index
+}
+
+# a net whose rows are consecutive, at most four, is joined by a metal4 spine beside its
+# own drops; supplies, biases and nets that reach further use the spines on the left
+set quiet {vss vdd vbp vbn vcn vcp vbu vbc pwr pwrb}
+set row_index 0
+foreach entry $placed {
+    foreach item [lindex $entry 0] {
+        foreach drop [lindex $item 3] {
+            lassign $drop net direction px
+            dict lappend stub_x $net $px
+            dict set directions $net $row_index $direction 1
+        }
+    }
+    incr row_index
+}
+set inner_x [dict create]
+set used_x [dict create]
+proc claim {net x} {
+    global inner_x used_x reached
+    dict set inner_x $net $x
+    foreach r [dict keys [dict get $reached $net]] { dict lappend used_x $r $x }
+}
+proc free {net x} {
+    global used_x reached spine_pitch
+    foreach r [dict keys [dict get $reached $net]] {
+        if {![dict exists $used_x $r]} { continue }
+        foreach u [dict get $used_x $r] {
+            if {abs($u - $x) < $spine_pitch} { return 0 }
+        }
+    }
+    return 1
+}
+foreach net [lsort [array names ramp_spine]] { claim $net [um $ramp_spine($net)] }
+foreach net [lsort [dict keys $reached]] {
+    if {$net in $quiet || [dict exists $inner_x $net]} { continue }
+    set rows_of [lsort -integer [dict keys [dict get $reached $net]]]
+    set count [llength $rows_of]
+    if {$count > 4 || [lindex $rows_of end] - [lindex $rows_of 0] != $count - 1} { continue }
+    if {$count == 1 && [dict size [dict get $directions $net [lindex $rows_of 0]]] < 2} { continue }
+    set sx [tcl::mathfunc::min {*}[dict get $stub_x $net]]
+    while {![free $net $sx]} { incr sx $spine_pitch }
+    claim $net $sx
+}
+
+set row_index 0
+foreach entry $placed {
+    lassign $entry items low high gap
+    set reach [dict create]
+    foreach item $items {
+        foreach drop [lindex $item 3] {
+            lassign $drop net direction px
+            dict lappend reach $net [list $direction $px]
+        }
+    }
+    set inner [dict create]
+    dict for {net list} $reach {
+        if {[dict exists $inner_x $net]} { dict set inner $net [dict get $inner_x $net] }
+    }
+    # tracks: global nets run to the left edge; others share levels where their spans
+    # do not overlap. Sensitive nets are kept apart by quiet ones where possible.
+    set levels [dict create down {} up {}]
+    foreach direction {down up} {
+        set spans {}
+        dict for {net list} $reach {
+            set xs [lmap d $list {expr {[lindex $d 0] eq $direction ? [lindex $d 1] : [continue]}}]
+            if {![llength $xs]} { continue }
+            set left [tcl::mathfunc::min {*}$xs]
+            set right [tcl::mathfunc::max {*}$xs]
+            if {[dict size [dict get $reached $net]] > 1 && ![dict exists $inner $net]} {
+                set left -1000000000
+            } elseif {[dict exists $inner $net]} {
+                set left [expr {min($left, [dict get $inner $net])}]
+                set right [expr {max($right, [dict get $inner $net])}]
+            }
+            lappend spans [list $net $left $right [expr {$net in $quiet}]]
+        }
+        set globals [lsort -index 0 [lmap s $spans {expr {[lindex $s 1] < -100000000 ? $s : [continue]}}]]
+        set loud [lmap s $globals {expr {[lindex $s 3] ? [continue] : $s}}]
+        set calm [lmap s $globals {expr {[lindex $s 3] ? $s : [continue]}}]
+        set order {}
+        while {[llength $loud] || [llength $calm]} {
+            if {[llength $loud]} { lappend order [lindex $loud 0]; set loud [lrange $loud 1 end] }
+            if {[llength $calm]} { lappend order [lindex $calm 0]; set calm [lrange $calm 1 end] }
+        }
+        # local tracks take the levels next to the devices and global ones the rest
+        set ends {}
+        set local {}
+        foreach span [lsort -integer -index 1 [lmap s $spans {expr {[lindex $s 1] < -100000000 ? [continue] : $s}}]] {
+            lassign $span net left right
+            set level -1
+            for {set k 0} {$k < [llength $ends]} {incr k} {
+                if {[lindex $ends $k] < $left - [um 1]} { set level $k; break }
+            }
+            if {$level < 0} {
+                set level [llength $ends]
+                lappend ends $right
+            } else {
+                lset ends $level $right
+            }
+            lappend local $net $level
+            dict set row_spans $row_index $direction $net [list $left $right]
+        }
+        set count [expr {[llength $ends] + [llength $order]}]
+        foreach {net level} $local {
+            if {$direction eq "down"} { set level [expr {$count - 1 - $level}] }
+            dict set row_levels $row_index $direction $net $level
+        }
+        set level [expr {$direction eq "down" ? 0 : [llength $ends]}]
+        foreach span $order {
+            dict set row_levels $row_index $direction [lindex $span 0] $level
+            dict set row_spans $row_index $direction [lindex $span 0] [lrange $span 1 2]
+            incr level
+        }
+        set ends [lrepeat $count 0]
+        dict set levels $direction [llength $ends]
+    }
+    lappend row_inner $inner
+    lappend row_level_count $levels
+    incr row_index
+}
+
+# rows and their channels from the bottom up
+set y 0
+set row_index 0
+foreach entry $placed {
+    lassign $entry items low high gap
+    set below [dict get [lindex $row_level_count $row_index] down]
+    set above [dict get [lindex $row_level_count $row_index] up]
+    set center [expr {$y + $clearance + $gap + max($below - 1, 0) * $track_pitch - $low}]
+    set ceiling [expr {$center + $high + $gap}]
+    foreach direction {down up} base [list [expr {$y + $clearance}] $ceiling] {
+        if {![dict exists $row_levels $row_index $direction]} { continue }
+        dict for {net level} [dict get $row_levels $row_index $direction] {
+            set ty [expr {$base + $level * $track_pitch}]
+            dict set track_y $row_index $direction $net $ty
+            if {[dict exists $inner_x $net]} {
+                dict lappend inner_spans $net $ty
+            } elseif {[dict size [dict get $reached $net]] > 1} {
+                dict lappend net_spans $net $ty
             }
         }
     }
-    set below [lsort $below]
-    set above [lsort $above]
-    set index 0
-    foreach net $below {
-        dict set row_tracks down $net [expr {$y + $clearance + $index * $track_pitch}]
-        incr index
-    }
-    set center [expr {$y + $clearance + $gap + ([llength $below] - 1) * $track_pitch - $low}]
-    set ceiling [expr {$center + $high + $gap}]
-    set index 0
-    foreach net $above {
-        dict set row_tracks up $net [expr {$ceiling + $index * $track_pitch}]
-        incr index
-    }
-    lappend placed [list $row $center $row_tracks]
-    unset row_tracks
-    set y [expr {$ceiling + ([llength $above] - 1) * $track_pitch + $clearance}]
+    lappend centers $center
+    set y [expr {$ceiling + max($above - 1, 0) * $track_pitch + $clearance}]
+    incr row_index
 }
 
-# spines: a net with tracks in more than one channel gets a metal4 column, and
-# columns are shared by nets whose spans do not overlap
-set spans [dict create]
-foreach entry $placed {
-    lassign $entry row center row_tracks
-    dict for {direction list} $row_tracks {
-        dict for {net ty} $list { dict lappend spans $net $ty }
-    }
-}
+# spines on the left: columns are shared by nets whose spans do not overlap
 set intervals {}
-dict for {net list} $spans {
-    if {[llength $list] > 1} {
-        lappend intervals [list $net [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
-    }
+dict for {net list} $net_spans {
+    lappend intervals [list $net [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
 }
 set column_ends {}
 foreach interval [lsort -integer -index 1 $intervals] {
@@ -335,29 +477,25 @@ foreach interval [lsort -integer -index 1 $intervals] {
     } else {
         lset column_ends $column $high
     }
-    set spine($net) [expr {[um 1] + $column * $spine_pitch}]
+    set spine($net) [expr {-[um 3] - $column * $spine_pitch}]
     set spine_span($net) [list $low $high]
 }
-set x_start [expr {[um 3] + [llength $column_ends] * $spine_pitch}]
 
-# devices, drops and tracks
+# devices, drops, tracks and spines
 set label_done [dict create]
+set row_index 0
 foreach entry $placed {
-    lassign $entry row center row_tracks
-    set x $x_start
-    set reach [dict create]
-    foreach item $row {
-        lassign $item device nets
-        lassign [device_cell {*}$device] cell bbox terminals
-        set origin [expr {$x - [lindex $bbox 0]}]
+    lassign $entry items low high gap
+    set center [lindex $centers $row_index]
+    set inner [lindex $row_inner $row_index]
+    foreach item $items {
+        lassign $item device cell origin drops
         box values $origin $center $origin $center
         getcell $cell child 0 0
-        foreach terminal $terminals {
-            lassign $terminal role tx ty direction
-            set net [dict get $nets $role]
-            set px [expr {$origin + $tx}]
+        foreach drop $drops {
+            lassign $drop net direction px ty
             set py [expr {$center + $ty}]
-            set ty [dict get $row_tracks $direction $net]
+            set ty [dict get $track_y $row_index $direction $net]
             set sign [expr {$direction eq "down" ? -1 : 1}]
             if {[lindex $device 0] eq "sky130_fd_pr__cap_mim_m3_1"} {
                 paint_box metal4 [expr {$px - 40}] $py [expr {$px + 40}] [expr {$ty + $sign * 42}]
@@ -369,24 +507,34 @@ foreach entry $placed {
                 paint_box metal2 [expr {$px - 28}] [expr {$ty - 37}] [expr {$px + 28}] [expr {$ty + 37}]
                 paint_box via2 [expr {$px - 28}] [expr {$ty - 28}] [expr {$px + 28}] [expr {$ty + 28}]
             }
-            set key "$direction $net"
-            set low [expr {[dict exists $reach $key] ? min([lindex [dict get $reach $key] 0], $px) : $px}]
-            set high [expr {[dict exists $reach $key] ? max([lindex [dict get $reach $key] 1], $px) : $px}]
-            dict set reach $key [list $low $high]
         }
-        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
     }
-    dict for {key span} $reach {
-        lassign $key direction net
-        set ty [dict get $row_tracks $direction $net]
-        lassign $span low high
-        if {[info exists spine($net)]} { set low $spine($net) }
-        paint_box metal3 [expr {$low - 60}] [expr {$ty - 40}] [expr {$high + 60}] [expr {$ty + 40}]
-        if {[info exists spine($net)]} {
-            set sx $spine($net)
+    foreach direction {down up} {
+        if {![dict exists $row_spans $row_index $direction]} { continue }
+        dict for {net span} [dict get $row_spans $row_index $direction] {
+            set ty [dict get $track_y $row_index $direction $net]
+            lassign $span left right
+            if {[info exists spine($net)]} {
+                set left $spine($net)
+                set sx $spine($net)
+                paint_box via3 [expr {$sx - 32}] [expr {$ty - 32}] [expr {$sx + 32}] [expr {$ty + 32}]
+            }
+            paint_box metal3 [expr {$left - 60}] [expr {$ty - 40}] [expr {$right + 60}] [expr {$ty + 40}]
+            if {![info exists spine($net)] && ![dict exists $label_done $net]} {
+                dict set label_done $net [list metal3 [expr {$right}] $ty]
+            }
+        }
+    }
+    incr row_index
+}
+dict for {net list} $inner_spans {
+    set sx [dict get $inner_x $net]
+    set low [tcl::mathfunc::min {*}$list]
+    set high [tcl::mathfunc::max {*}$list]
+    if {$high > $low} {
+        paint_box metal4 [expr {$sx - 40}] [expr {$low - 50}] [expr {$sx + 40}] [expr {$high + 50}]
+        foreach ty $list {
             paint_box via3 [expr {$sx - 32}] [expr {$ty - 32}] [expr {$sx + 32}] [expr {$ty + 32}]
-        } elseif {![dict exists $label_done $net]} {
-            dict set label_done $net [list metal3 [expr {$low + 60}] $ty]
         }
     }
 }

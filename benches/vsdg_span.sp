@@ -1,8 +1,7 @@
 delay generator span from the replicas' match
-* ramps A and B start together, so A - B and the main delay from code 0 to 127 both scale
-* with the inverse ramp current; two currents give the main span where A - B is one period
+* ramps A and B start together; where A - B is one period, the main span is that period
+* plus the main delay less A's at code 127, less the main delay less B's at code 0
 
-.include $ROOT/spice/ft_vsdg.spice
 .include $ROOT/build/netlist/ft_bias.spice
 .include $ROOT/build/netlist/ft_cp.spice
 .csparam vsup = {vdd}
@@ -25,15 +24,16 @@ Rctl ctls vctrl 1k
 Vidle idle 0 0
 Xcp vdd 0 pwr pwrb idle idle idle idle ibcp vgr vcr vctrl ft_cp
 
-* both ramps released at 2 ns and 32 ns through 50 ohm; code 127 in the first frame and
-* code 0 in the second, loaded while lat is high
-Vra ras 0 pulse(0 {vdd} 2n 100p 100p 25n 30n)
+* both ramps released at 2 ns and 37 ns through 50 ohm; code 0 in the first frame and
+* code 127 in the second, loaded while lat is high and left 16 ns to settle, as the
+* sequencer discards the frame after a change of delay code
+Vra ras 0 pwl(0 0 2n 0 2.1n {vdd} 20n {vdd} 20.1n 0 37n 0 37.1n {vdd})
 Rra ras ra 50
-Vrb rbs 0 pulse(0 {vdd} 2n 100p 100p 25n 30n)
+Vrb rbs 0 pwl(0 0 2n 0 2.1n {vdd} 20n {vdd} 20.1n 0 37n 0 37.1n {vdd})
 Rrb rbs rb 50
-Vlat lats 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 27.5n 0 27.6n {vdd} 31.5n {vdd} 31.6n 0)
+Vlat lats 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 17n 0 17.1n {vdd} 21n {vdd} 21.1n 0)
 Rlat lats lat 50
-Vcode codes 0 pwl(0 {vdd} 27n {vdd} 27.1n 0)
+Vcode codes 0 pwl(0 0 16.5n 0 16.6n {vdd})
 Rd0 codes d0 500
 Rd1 codes d1 500
 Rd2 codes d2 500
@@ -42,7 +42,16 @@ Rd4 codes d4 500
 Rd5 codes d5 500
 Rd6 codes d6 500
 
-Xvsdg vdd 0 pwr pwrb ra rb lat d0 d1 d2 d3 d4 d5 d6 vgr vcr tck fa fb vbn vcn vbp vcp vbu vbc ft_vsdg
+* the cells of ft_vsdg wired as there, so that every group keeps its one mismatch draw
+Xrampm vdd 0 vgr vcr ra rampm ft_ramp
+Xrampa vdd 0 vgr vcr ra rampa ft_ramp
+Xrampb vdd 0 vgr vcr rb rampb ft_ramp
+Xrampd vdd 0 vdd vdd rb rampd ft_ramp
+Xidac vdd 0 pwr lat d0 d1 d2 d3 d4 d5 d6 vbu vbc vbp vcp vth ft_idac
+Xiref vdd 0 vbu vbc vbp vcp vtha vthb ft_iref
+Xcompm vdd 0 pwrb rampm vth vbp vbn vcn tck ft_ctcomp
+Xcompa vdd 0 pwrb rampa vtha vbp vbn vcn fa ft_ctcomp
+Xcompb vdd 0 pwrb rampb vthb vbp vbn vcn fb ft_ctcomp
 
 * next stages: latch clock on tck, pfd inputs on fa and fb
 Xl1 0 tck 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,41 +68,29 @@ Cwfb fb 0 10f
 
 .control
 set num_threads=1
-* vctrl guesses near lock for the supply of each corner
-let vc = vector(2)
-let vc[0] = 0.78 + (1.8 - vsup) * 0.4
-let vc[1] = vc[0] + 0.06
-let ka = vector(2)
-let km = vector(2)
-let good = 0
-let j = 0
-while j < 2
-  let v = vc[j]
-  alter vctl dc = $&v
-  tran 20p 60n
-  let half = vsup / 2
-  meas tran ra1 when v(ra) = $&half rise=1
-  meas tran ra2 when v(ra) = $&half rise=2
-  meas tran rb1 when v(rb) = $&half rise=1
-  meas tran tck1 when v(tck) = $&half rise=1
-  meas tran tck2 when v(tck) = $&half rise=2
-  meas tran fa1 when v(fa) = $&half rise=1
-  meas tran fb1 when v(fb) = $&half rise=1
-  if tck1 > ra1 & tck1 < ra2 & tck2 > ra2 & fa1 > fb1 & fa1 < ra2
-    let const.ka[j] = (fa1 - ra1) - (fb1 - rb1)
-    let const.km[j] = (tck1 - ra1) - (tck2 - ra2)
-    let const.good = const.good + 1
-  end
-  destroy all
-  let j = j + 1
-end
-if good = 2
-  let span = km[0] + (10n - ka[0]) * (km[1] - km[0]) / (ka[1] - ka[0])
+* the main delay less A's at code 127 and less B's at code 0, each from one frame, give the
+* span as one period plus their difference, scaled to the lock current by A - B
+let vc = 0.76 + (1.8 - vsup) * 0.4
+alter vctl dc = $&vc
+tran 100p 55n
+let half = vsup / 2
+meas tran ra1 when v(ra) = $&half rise=1
+meas tran ra2 when v(ra) = $&half rise=2
+meas tran tm0 when v(tck) = $&half rise=1
+meas tran tb when v(fb) = $&half rise=1
+meas tran ta when v(fa) = $&half rise=1
+meas tran tm127 when v(tck) = $&half rise=2
+meas tran ta2 when v(fa) = $&half rise=2
+if tm0 > ra1 & tb > ra1 & ta > tb & ta < ra2 & tm127 > ra2 & ta2 > ra2
+  let ka = ta - tb
+  let d0 = tm0 - tb
+  let d127 = tm127 - ta2
+  let span = 10n + (d127 - d0) * 10n / ka
   let error = 100 * (span / (10n * 127 / 128) - 1)
   let error_abs = abs(error)
   let span_ns = span * 1e9
   let ka_ns = ka * 1e9
-  print ka_ns
+  echo "a_less_b_ns = $&ka_ns"
   echo "span_ns = $&span_ns"
   echo "span_error_pct = $&error_abs"
   echo "span_error_signed_pct = $&error"

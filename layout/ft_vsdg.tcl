@@ -170,8 +170,8 @@ foreach {name out} {m tck a fa b fb} {
     add [pfet 2 0.25] [mos dio$name dio$name vdd vdd]
     add [pfet 2 0.25] [mos o$name dio$name vdd vdd]
     add [nfet 0.5 0.15] [mos o$name pwrb vss vss]
-    add [pfet 0.42 1] [mos ob$name o$name vdd vdd]
-    add [nfet 0.42 1] [mos ob$name o$name vss vss]
+    add [pfet 0.84 0.5] [mos ob$name o$name vdd vdd]
+    add [nfet 0.84 0.5] [mos ob$name o$name vss vss]
     add [nfet 1 0.15] [mos clps$name ob$name o$name vss]
     add [pfet 2 0.18] [mos clps$name pwrb vdd vdd]
     add [pfet 1 0.18] [mos ob2$name ob$name vdd vdd]
@@ -206,10 +206,10 @@ foreach group {0 1 2 3 4 5 6 7} width {0.42 0.42 0.42 0.42 0.5 1 2 0.42} {
     add [pfet [expr {2 * $width}] 0.15] [mos ga$group vss vtha vdd]
     add [nfet $width 0.15] [mos ga$group vss vss vss]
 }
-add [pfet 1 0.25] [mos latb lat vdd vdd]
-add [nfet 0.5 0.15] [mos latb lat vss vss]
-add [pfet 1 0.25] [mos latt latb vdd vdd]
-add [nfet 0.5 0.15] [mos latt latb vss vss]
+add [pfet 4 0.25] [mos latb lat vdd vdd]
+add [nfet 2 0.15] [mos latb lat vss vss]
+add [pfet 4 0.25] [mos latt latb vdd vdd]
+add [nfet 2 0.15] [mos latt latb vss vss]
 end_row
 
 # code latch, cascode and switch of each main group

@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/ft_*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all deps netlists sequencer synth layout capture plots test sequencer-bench sequencer-reset clean
+.PHONY: all deps netlists sequencer synth layout layout-plot capture plots test sequencer-bench sequencer-reset clean
 
 all: netlists sequencer synth layout
 
@@ -30,6 +30,9 @@ $(BUILD)/layout/ft_vsdg.gds: layout/ft_vsdg.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(CURDIR)/layout/ft_vsdg.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s $@ || { cat $(@D)/magic.log; exit 1; }
+
+layout-plot: layout
+	klayout -zz -r scripts/layout_plot.py -rd gds=$(BUILD)/layout/ft_vsdg.gds -rd png=doc/plots/ft_vsdg_layout.png
 
 sequencer: $(BUILD)/sim/ft_sequencer_cosim.vvp
 

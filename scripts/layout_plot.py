@@ -7,8 +7,11 @@ view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.load_layout(gds, 0)
+index = view.load_layout(gds, 0)
 view.load_layer_props(os.path.join(pdk, "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 700, 1400)
+box = view.cellview(index).cell.dbbox()
+width = 800
+height = int(width * box.height() / box.width()) + 1
+view.save_image(png, width, height)

@@ -12,12 +12,12 @@ The stack set the cascode gate vcr through a 43 kOhm res_high_po carrying 20 uA,
 
 The bench now takes the ramp bias from ft_cp itself, with the pump idle and vctrl set through 1 kOhm. vctrl is found by false position (Illinois) between 0.6 and 1.1 V for 50 mV/ns measured 2 to 7 ns after release, and the figure is printed only when the slope is within 1 mV/ns of that. The comparator then sees the real ramp node of ft_ramp with its cascoded source.
 
-Results on the schematic, `signoff sim signoff/fretrace.toml ctcomp --corner C`:
+Results on the schematic, `signoff sim signoff/fretrace.toml ctcomp --corner C`, with the sense inverter Mt1 at 0.84 by 0.5 um:
 
 | Corner | Spread, 0.08 to 0.70 V | Mean delay | CPU |
 |---|---|---|---|
-| tt | 25.3 ps | 1.49 ns | 67 s |
-| ss | 17.0 ps | | 81 s |
-| ff | 14.2 ps | 1.20 ns | 62 s |
+| tt | 22.3 ps | 1.27 ns | 95 s |
+| ss | 13.7 ps | 1.56 ns | 87 s |
+| ff | 25.4 ps | 1.01 ns | 79 s |
 
-The sweep's largest step is its 2 ps print step. Halving it to 1 ps at tt gave 25.294 ps against 25.294 ps, in 150 s of CPU.
+The sweep's largest step is its 2 ps print step. Halving it to 1 ps at tt gave 22.289 ps against 22.287 ps, in 154 s of CPU.

@@ -10,11 +10,13 @@ Every logic pfet_01v8 that is off in sleep sat at L = 0.15 um with the full supp
 
 ## Fix
 
-The logic pfets of the code latch are drawn at L = 0.25 um and the comparator's buffer pfets and Mcls at L = 0.18 um, which keeps the drive of the output edge. The code latch has 5 ns to settle while lat is high, so its timing is unchanged in practice. The same static run now gives the following currents (schematic, `signoff sim signoff/fretrace.toml vsdg_sleep --corner C`).
+The logic pfets of the code latch are drawn at L = 0.25 um and the comparator's buffer pfets and Mcls at L = 0.18 um, which keeps the drive of the output edge. The code latch has 5 ns to settle while lat is high, so its timing is unchanged in practice. The same static run now gives the following currents (schematic, `signoff sim signoff/fretrace.toml vsdg_sleep --corner C`, with the code latch's clock buffers at 4 um and the comparator's sense inverter at 0.84 by 0.5 um).
 
 | Corner | Sleep current of ft_vsdg |
 |---|---|
-| ff, 1.98 V, 85 C | 15.2 nA |
-| ff, 1.62 V, 85 C | 9.5 nA |
-| tt | 0.37 nA |
-| ss | 0.21 nA |
+| ff, 1.98 V, 85 C | 15.4 nA |
+| ff, 1.62 V, 85 C | 9.7 nA |
+| tt | 0.44 nA |
+| ss | 0.26 nA |
+
+The run's largest step is its 1 ns print step. Halving it at ff gave 15.435 nA against 15.435 nA, in 17 s of CPU.

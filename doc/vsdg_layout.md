@@ -1,0 +1,58 @@
+# Delay generator layout
+
+ft_vsdg is drawn by one Magic Tcl script, layout/ft_vsdg.tcl, from the kit's device generators (sky130A, run with the kit's magicrc). `make layout` writes build/layout/ft_vsdg.gds and the .mag files in a few seconds, and `make layout-plot` redraws doc/plots/ft_vsdg_layout.png. The GDS, the .mag files and the extraction are never committed.
+
+![ft_vsdg](plots/ft_vsdg_layout.png)
+
+## Structure
+
+Every device keeps the schematic's width, length and single finger, because the models are binned on finger width. Only the unit sources, which the schematic writes as groups with mult, are drawn as separate 1 by 2 um devices. Each device has its own guard ring, tied to its body net.
+
+The devices sit in rows. Below each row runs a channel of metal3 tracks for drains, sources and bodies, and above it a channel for gates. A metal2 drop joins each terminal to its track. Nets that stay within up to four consecutive rows are joined by a metal4 spine beside their own drops, and supplies, biases and longer nets by metal4 spines on the left edge. Tracks of nets that serve one row share levels where their spans allow, and sit next to the devices, with the longer tracks further out.
+
+| Rows, from the bottom | Contents |
+|---|---|
+| Ramp columns | six columns at a 72 um pitch: a dummy, the ramps m, a, b and d, a dummy. Each column holds the ramp capacitor, the source and cascode, and the reset switch with its driver. |
+| Comparators | the input pair, tail and folding sinks of comparators m, a and b over ramp columns m, a and b, and the rest of each comparator in the row above |
+| Threshold loads | the three 10 kOhm loads between two shorted dummies, then the base sources and cascodes of the three thresholds |
+| Replica A | cascodes, transmission-gate switches and dumps of its eight groups, and the code latch's clock buffers |
+| Code latch | one row for each of the seven bits, with the group's cascode and switches |
+| Unit array | 255 units and a spare dummy in 32 by 8 sites inside a ring of 84 dummies |
+
+The unit array is point symmetric about its centre. Sites are taken in order of distance from the centre, and each pair of opposite sites goes to the group furthest behind its share, so the binary groups of the main array and of replica A interleave at every radius. The two single units of the main array and of replica A, the 128th unit of replica A and the spare share the two central pairs.
+
+The ramp columns are translated copies, and the comparators above them too, so that the ramp nodes and the comparators carry alike wiring. The spines of each column's ramp and input pair nets sit at the same place left of the column.
+
+Every port is labelled on metal in the top cell, on its spine or its track. rampm, rampa, rampb, vth, vtha and vthb are labelled as well, so that benches can probe them in the extracted netlist.
+
+## Checks
+
+signoff/vsdg.toml (kind analog) holds the block with the threshold line row (benches/vsdg_line.sp, ft_vsdg with bias and ramp bias from the schematics of ft_bias and ft_cp). `signoff run signoff/vsdg.toml` passes: zero errors in Magic's full rules and in the kit's KLayout deck, an LVS match, the extraction (capacitance only) and the row at tt, ss and ff on the extracted netlist. The leaf cells are listed with their schematics and no layout, so that LVS finds the subcircuits of spice/ft_vsdg.spice.
+
+| Item | Figure |
+|---|---|
+| Area | 3.11e5 um2 (signoff, ft_vsdg.area_um2) |
+| Extracted devices | 587: 458 pfet_01v8, 6 pfet_01v8_lvt, 112 nfet_01v8, 5 res_high_po_1p41, 6 cap_mim_m3_1 |
+| Shorted dummies in the netlist | 87 (LVS drops them, the simulation keeps them) |
+| Parallel units | not merged, each unit is its own device |
+| Wiring capacitance | 1020 capacitors, 5.7 pF in all |
+
+| Net | Wiring capacitance |
+|---|---|
+| rampm, rampa, rampb, rampd | 40.4, 41.1, 41.1, 28.9 fF |
+| vth, vtha, vthb | 145.8, 105.4, 60.4 fF |
+| comparator o (m, a, b) | 15.8, 16.1, 15.9 fF |
+| comparator ob (m, a, b) | 9.3, 9.1, 8.2 fF |
+| vbu | 463 fF |
+
+| Threshold line, extracted | tt | ss | ff |
+|---|---|---|---|
+| INL, endpoint fit | 0.067 LSB | 0.154 LSB | 0.065 LSB |
+| Step | 3.92 mV | 4.14 mV | 3.48 mV |
+| Base | 103.0 mV | 104.8 mV | 94.2 mV |
+
+## Use in the macro
+
+signoff/fretrace.toml names ft_vsdg as a cell with this layout and spice/ft_vsdg.spice as its schematic, while its leaf cells stay in the library list. Every bench that includes spice/ft_vsdg.spice then simulates the extracted netlist, and spice/ft_vsdg.spice carries no wire estimates. Benches that instantiate the leaf cells directly (the comparator, unit line and span benches) still simulate their schematics.
+
+The timing bench at tt on the extracted netlist (`signoff sim signoff/fretrace.toml timing --corner tt`) locks in 0.717 us with no reversal and a loop gain of 0.38. Its span is 9.696 ns (the limit is 9.7216 ns), its INL 4.80 LSB and t0 4.35 ns, all three outside their limits, and it took 1280 s of CPU. The comparators are slower than on the schematic, and the thresholds settle more slowly within the frame after a code change (see the notes on the drawn comparators and on the threshold line).

@@ -102,9 +102,9 @@ proc poly {l} { return [list sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $l gu
 # device keeps the schematic's single finger, since the models bin on finger width.
 set rows {}
 set row {}
-proc add {device nets {at ""}} {
+proc add {device nets {at ""} {flip 0}} {
     global row
-    lappend row [list $device $nets $at]
+    lappend row [list $device $nets $at $flip]
 }
 proc end_row {} {
     global rows row
@@ -149,7 +149,8 @@ foreach {name rel ramp gate cascode} $ramps {
 end_row
 
 # comparators: input stage over the ramp columns and the rest in the row above, each
-# comparator a translated copy of the others
+# comparator a translated copy of the others. The sense inverter and the second buffer
+# are flipped, so that each stage's drains and the next stage's gates meet in one channel.
 set column 1
 foreach {name plus minus} {m rampm vth a rampa vtha b rampb vthb} {
     add [lvt 24 0.35] [mos fp$name $plus tail$name tail$name] [expr {$column * $pitch}]
@@ -166,18 +167,18 @@ end_row
 set column 1
 foreach {name out} {m tck a fa b fb} {
     add [nfet 6 0.5] [mos dio$name vcn fp$name vss] [expr {$column * $pitch}]
-    add [nfet 6 0.5] [mos o$name vcn fm$name vss]
     add [pfet 2 0.25] [mos dio$name dio$name vdd vdd]
     add [pfet 2 0.25] [mos o$name dio$name vdd vdd]
+    add [nfet 6 0.5] [mos o$name vcn fm$name vss]
     add [nfet 0.5 0.15] [mos o$name pwrb vss vss]
-    add [pfet 0.84 0.5] [mos ob$name o$name vdd vdd]
-    add [nfet 0.84 0.5] [mos ob$name o$name vss vss]
     add [nfet 1 0.15] [mos clps$name ob$name o$name vss]
+    add [pfet 0.84 0.5] [mos ob$name o$name vdd vdd] "" 1
+    add [nfet 0.84 0.5] [mos ob$name o$name vss vss] "" 1
     add [pfet 2 0.18] [mos clps$name pwrb vdd vdd]
     add [pfet 1 0.18] [mos ob2$name ob$name vdd vdd]
     add [nfet 0.5 0.15] [mos ob2$name ob$name vss vss]
-    add [pfet 1 0.18] [mos ob3$name ob2$name vdd vdd]
-    add [nfet 0.5 0.15] [mos ob3$name ob2$name vss vss]
+    add [pfet 1 0.18] [mos ob3$name ob2$name vdd vdd] "" 1
+    add [nfet 0.5 0.15] [mos ob3$name ob2$name vss vss] "" 1
     add [pfet 4 0.18] [mos $out ob3$name vdd vdd]
     add [nfet 2 0.15] [mos $out ob3$name vss vss]
     incr column
@@ -292,8 +293,15 @@ foreach row $rows {
     set gap $clearance
     set items {}
     foreach entry $row {
-        lassign $entry device nets at
+        lassign $entry device nets at flip
         lassign [device_cell {*}$device] cell bbox terminals
+        if {$flip} {
+            set bbox [list [lindex $bbox 0] [expr {-[lindex $bbox 3]}] [lindex $bbox 2] [expr {-[lindex $bbox 1]}]]
+            set terminals [lmap terminal $terminals {
+                lassign $terminal role tx ty direction
+                list $role $tx [expr {-$ty}] [expr {$direction eq "up" ? "down" : "up"}]
+            }]
+        }
         if {$at ne ""} { set x [expr {max($x, [um $at])}] }
         if {[lindex $device 0] eq "sky130_fd_pr__cap_mim_m3_1"} { set gap [um 1.8] }
         set low [expr {min($low, [lindex $bbox 1])}]
@@ -306,7 +314,7 @@ foreach row $rows {
             lappend drops [list $net $direction [expr {$origin + $tx}] $ty]
             dict set reached $net $row_index 1
         }
-        lappend items [list $device $cell $origin $drops]
+        lappend items [list $device $cell $origin $drops $flip]
         set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
     }
     lappend placed [list $items $low $high $gap $x]
@@ -489,9 +497,9 @@ foreach entry $placed {
     set center [lindex $centers $row_index]
     set inner [lindex $row_inner $row_index]
     foreach item $items {
-        lassign $item device cell origin drops
+        lassign $item device cell origin drops flip
         box values $origin $center $origin $center
-        getcell $cell child 0 0
+        if {$flip} { getcell $cell v child 0 0 } else { getcell $cell child 0 0 }
         foreach drop $drops {
             lassign $drop net direction px ty
             set py [expr {$center + $ty}]

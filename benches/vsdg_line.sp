@@ -3,6 +3,8 @@ delay generator threshold line at the timing bench's codes
 * the main threshold over codes 0 to 120 in steps of 8 and 127, in LSB of the threshold step
 
 .include $ROOT/spice/ft_vsdg.spice
+* ft_bias and ft_cp are included as netlists, since the analog configuration lists only
+* the drawn block; where they are listed cells signoff supplies its own copies instead
 .include $ROOT/build/netlist/ft_bias.spice
 .include $ROOT/build/netlist/ft_cp.spice
 .csparam vsup = {vdd}

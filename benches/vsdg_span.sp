@@ -2,8 +2,6 @@ delay generator span from the replicas' match
 * ramps A and B start together; where A - B is one period, the main span is that period
 * plus the main delay less A's at code 127, less the main delay less B's at code 0
 
-.include $ROOT/build/netlist/ft_bias.spice
-.include $ROOT/build/netlist/ft_cp.spice
 .csparam vsup = {vdd}
 
 Vdd vdd 0 {vdd}

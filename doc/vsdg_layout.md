@@ -21,7 +21,7 @@ The devices sit in rows. Below each row runs a channel of metal3 tracks for drai
 
 The unit array is point symmetric about its centre. Sites are taken in order of distance from the centre, and each pair of opposite sites goes to the group furthest behind its share, so the binary groups of the main array and of replica A interleave at every radius. The two single units of the main array and of replica A, the 128th unit of replica A and the spare share the two central pairs.
 
-The ramp columns are translated copies, and the comparators above them too, so that the ramp nodes and the comparators carry alike wiring. The spines of each column's ramp and input pair nets sit at the same place left of the column.
+The ramp columns are translated copies, and the comparators above them too, so that the ramp nodes and the comparators carry alike wiring. The spines of each column's ramp and input pair nets sit at the same place left of the column. In each comparator the sense inverter and the second buffer are drawn upside down, so that a stage's drains and the next stage's gates meet in one channel without a spine. The last comparator's ob still carries 1.6 fF less than the other two, mostly the 1.2 fF to a vcn track that runs beside the others' ob but ends before the last one's.
 
 Every port is labelled on metal in the top cell, on its spine or its track. rampm, rampa, rampb, vth, vtha and vthb are labelled as well, so that benches can probe them in the extracted netlist.
 
@@ -31,18 +31,18 @@ signoff/vsdg.toml (kind analog) holds the block with the threshold line row (ben
 
 | Item | Figure |
 |---|---|
-| Area | 3.11e5 um2 (signoff, ft_vsdg.area_um2) |
+| Area | 3.12e5 um2 (signoff, ft_vsdg.area_um2) |
 | Extracted devices | 587: 458 pfet_01v8, 6 pfet_01v8_lvt, 112 nfet_01v8, 5 res_high_po_1p41, 6 cap_mim_m3_1 |
 | Shorted dummies in the netlist | 87 (LVS drops them, the simulation keeps them) |
 | Parallel units | not merged, each unit is its own device |
-| Wiring capacitance | 1020 capacitors, 5.7 pF in all |
+| Wiring capacitance | 1016 capacitors, 5.7 pF in all |
 
 | Net | Wiring capacitance |
 |---|---|
 | rampm, rampa, rampb, rampd | 40.4, 41.1, 41.1, 28.9 fF |
-| vth, vtha, vthb | 145.8, 105.4, 60.4 fF |
-| comparator o (m, a, b) | 15.8, 16.1, 15.9 fF |
-| comparator ob (m, a, b) | 9.3, 9.1, 8.2 fF |
+| vth, vtha, vthb | 146.3, 105.5, 60.5 fF |
+| comparator o (m, a, b) | 11.0, 11.0, 11.0 fF |
+| comparator ob (m, a, b) | 8.6, 8.6, 7.0 fF |
 | vbu | 463 fF |
 
 | Threshold line, extracted | tt | ss | ff |

@@ -55,4 +55,16 @@ signoff/vsdg.toml (kind analog) holds the block with the threshold line row (ben
 
 signoff/fretrace.toml names ft_vsdg as a cell with this layout and spice/ft_vsdg.spice as its schematic, while its leaf cells stay in the library list. Every bench that includes spice/ft_vsdg.spice then simulates the extracted netlist, and spice/ft_vsdg.spice carries no wire estimates. Benches that instantiate the leaf cells directly (the comparator, unit line and span benches) still simulate their schematics.
 
-The timing bench at tt on the extracted netlist (`signoff sim signoff/fretrace.toml timing --corner tt`) locks in 0.717 us with no reversal and a loop gain of 0.38. Its span is 9.696 ns (the limit is 9.7216 ns), its INL 4.80 LSB and t0 4.35 ns, all three outside their limits, and it took 1280 s of CPU. The comparators are slower than on the schematic, and the thresholds settle more slowly within the frame after a code change (see the notes on the drawn comparators and on the threshold line).
+The timing bench at tt on the extracted netlist (`signoff sim signoff/fretrace.toml timing --corner tt`, 1145 s of CPU) gives the following figures.
+
+| Row | Limit | Extracted, tt |
+|---|---|---|
+| lock_time | 1.5 us or less | 0.736 us |
+| lock_monotonic | no reversal | none |
+| loop_gain | 0.2 to 0.6 | 0.242 |
+| delay_span | 9.7216 to 10.1184 ns | 9.741 ns |
+| delay_t0 | 1 to 4 ns | 4.15 ns (not met) |
+| delay_inl | 1.5 LSB or less | 4.87 LSB (not met) |
+| unit_start | 1% or less | 13.9% (not met) |
+
+Replica A fires 14.07 ns into the frame, 0.93 ns before the clear, and code 127 at 13.89 ns, 0.61 ns before the reset. The comparators are slower than on the schematic, the thresholds settle more slowly within the frame after a code change, and the unit line's 463 fF of wiring (vbu) slows its start (see the notes on the drawn comparators and on the threshold line).

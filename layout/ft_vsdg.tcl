@@ -106,9 +106,10 @@ proc add {device nets {at ""} {flip 0}} {
     global row
     lappend row [list $device $nets $at $flip]
 }
-proc end_row {} {
-    global rows row
+proc end_row {{align center}} {
+    global rows row row_align
     lappend rows $row
+    lappend row_align $align
     set row {}
 }
 proc mos {d g s b} { return [list D $d G $g S $s B $b] }
@@ -197,24 +198,31 @@ foreach {base out} {b vth ba vtha bb vthb} {
 }
 end_row
 
-# replica A's cascodes, switches and dumps, and the code latch clock buffers
-foreach group {0 1 2 3 4 5 6 7} width {0.5 1 2 4 8 16 32 0.5} {
+# steering of the main groups and of replica A's, next to the threshold loads so that
+# vth and vtha stay within a few rows: cascode, nfet and pfet switch, and dump of each group
+foreach group {0 1 2 3 4 5 6} width {0.5 1 2 4 8 16 32} switch {0.42 0.42 0.42 0.42 0.5 1 2} {
+    add [pfet $width 0.15] [mos g$group vbc s$group vdd]
+    add [nfet $switch 0.15] [mos g$group q$group vth vss]
+    add [pfet [expr {2 * $switch}] 0.15] [mos g$group xb$group vth vdd]
+    add [nfet $switch 0.15] [mos g$group xb$group vss vss]
+}
+end_row bottom
+
+foreach group {0 1 2 3 4 5 6 7} width {0.5 1 2 4 8 16 32 0.5} switch {0.42 0.42 0.42 0.42 0.5 1 2 0.42} {
     add [pfet $width 0.15] [mos ga$group vbc sa$group vdd]
+    add [nfet $switch 0.15] [mos ga$group vdd vtha vss]
+    add [pfet [expr {2 * $switch}] 0.15] [mos ga$group vss vtha vdd]
+    add [nfet $switch 0.15] [mos ga$group vss vss vss]
 }
-end_row
-foreach group {0 1 2 3 4 5 6 7} width {0.42 0.42 0.42 0.42 0.5 1 2 0.42} {
-    add [nfet $width 0.15] [mos ga$group vdd vtha vss]
-    add [pfet [expr {2 * $width}] 0.15] [mos ga$group vss vtha vdd]
-    add [nfet $width 0.15] [mos ga$group vss vss vss]
-}
+end_row bottom
+
+# code latch, one row a bit, and its clock buffers
 add [pfet 4 0.25] [mos latb lat vdd vdd]
 add [nfet 2 0.15] [mos latb lat vss vss]
 add [pfet 4 0.25] [mos latt latb vdd vdd]
 add [nfet 2 0.15] [mos latt latb vss vss]
 end_row
-
-# code latch, cascode and switch of each main group
-foreach bit {0 1 2 3 4 5 6} width {0.5 1 2 4 8 16 32} switch {0.42 0.42 0.42 0.42 0.5 1 2} {
+foreach bit {0 1 2 3 4 5 6} {
     add [nfet 0.42 0.15] [mos x$bit latt d$bit vss]
     add [pfet 0.42 0.25] [mos x$bit latb d$bit vdd]
     add [pfet 0.42 0.25] [mos xb$bit x$bit vdd vdd]
@@ -227,10 +235,6 @@ foreach bit {0 1 2 3 4 5 6} width {0.5 1 2 4 8 16 32} switch {0.42 0.42 0.42 0.4
     add [pfet 0.42 0.25] [mos x$bit latt xf$bit vdd]
     add [pfet 1 0.25] [mos q$bit xb$bit vdd vdd]
     add [nfet 0.5 0.15] [mos q$bit xb$bit vss vss]
-    add [pfet $width 0.15] [mos g$bit vbc s$bit vdd]
-    add [nfet $switch 0.15] [mos g$bit q$bit vth vss]
-    add [pfet [expr {2 * $switch}] 0.15] [mos g$bit xb$bit vth vdd]
-    add [nfet $switch 0.15] [mos g$bit xb$bit vss vss]
     end_row
 }
 
@@ -283,15 +287,14 @@ for {set i -1} {$i <= $lines} {incr i} {
     end_row
 }
 
-# placement along each row, and the rows that each net reaches
+# placement along each row, and the rows that each net reaches. Devices share a centre
+# line, or in a row aligned at the bottom their lower edges, which keeps the drops to
+# the lower channel short beside a tall device.
 set placed {}
 set row_index 0
 foreach row $rows {
-    set x 0
-    set low 0
-    set high 0
-    set gap $clearance
-    set items {}
+    set cells {}
+    set bottom 0
     foreach entry $row {
         lassign $entry device nets at flip
         lassign [device_cell {*}$device] cell bbox terminals
@@ -302,26 +305,38 @@ foreach row $rows {
                 list $role $tx [expr {-$ty}] [expr {$direction eq "up" ? "down" : "up"}]
             }]
         }
+        set bottom [expr {min($bottom, [lindex $bbox 1])}]
+        lappend cells [list $cell $bbox $terminals]
+    }
+    set x 0
+    set low 0
+    set high 0
+    set gap $clearance
+    set items {}
+    foreach entry $row placed_cell $cells {
+        lassign $entry device nets at flip
+        lassign $placed_cell cell bbox terminals
+        set shift [expr {[lindex $row_align $row_index] eq "bottom" ? $bottom - [lindex $bbox 1] : 0}]
         if {$at ne ""} { set x [expr {max($x, [um $at])}] }
         if {[lindex $device 0] eq "sky130_fd_pr__cap_mim_m3_1"} { set gap [um 1.8] }
-        set low [expr {min($low, [lindex $bbox 1])}]
-        set high [expr {max($high, [lindex $bbox 3])}]
+        set low [expr {min($low, [lindex $bbox 1] + $shift)}]
+        set high [expr {max($high, [lindex $bbox 3] + $shift)}]
         set origin [expr {$x - [lindex $bbox 0]}]
         set drops {}
         foreach terminal $terminals {
             lassign $terminal role tx ty direction
             set net [dict get $nets $role]
-            lappend drops [list $net $direction [expr {$origin + $tx}] $ty]
+            lappend drops [list $net $direction [expr {$origin + $tx}] [expr {$ty + $shift}]]
             dict set reached $net $row_index 1
         }
-        lappend items [list $device $cell $origin $drops $flip]
+        lappend items [list $device $cell $origin $drops $flip $shift]
         set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
     }
     lappend placed [list $items $low $high $gap $x]
     incr row_index
 }
 
-# a net whose rows are consecutive, at most four, is joined by a metal4 spine beside its
+# a net whose rows are consecutive, at most five, is joined by a metal4 spine beside its
 # own drops; supplies, biases and nets that reach further use the spines on the left
 set quiet {vss vdd vbp vbn vcn vcp vbu vbc pwr pwrb}
 set row_index 0
@@ -337,14 +352,21 @@ foreach entry $placed {
 }
 set inner_x [dict create]
 set used_x [dict create]
+proc span_rows {net} {
+    global reached
+    set rows_of [lsort -integer [dict keys [dict get $reached $net]]]
+    set span {}
+    for {set r [lindex $rows_of 0]} {$r <= [lindex $rows_of end]} {incr r} { lappend span $r }
+    return $span
+}
 proc claim {net x} {
-    global inner_x used_x reached
+    global inner_x used_x
     dict set inner_x $net $x
-    foreach r [dict keys [dict get $reached $net]] { dict lappend used_x $r $x }
+    foreach r [span_rows $net] { dict lappend used_x $r $x }
 }
 proc free {net x} {
-    global used_x reached spine_pitch
-    foreach r [dict keys [dict get $reached $net]] {
+    global used_x spine_pitch
+    foreach r [span_rows $net] {
         if {![dict exists $used_x $r]} { continue }
         foreach u [dict get $used_x $r] {
             if {abs($u - $x) < $spine_pitch} { return 0 }
@@ -357,7 +379,7 @@ foreach net [lsort [dict keys $reached]] {
     if {$net in $quiet || [dict exists $inner_x $net]} { continue }
     set rows_of [lsort -integer [dict keys [dict get $reached $net]]]
     set count [llength $rows_of]
-    if {$count > 4 || [lindex $rows_of end] - [lindex $rows_of 0] != $count - 1} { continue }
+    if {[lindex $rows_of end] - [lindex $rows_of 0] > 4} { continue }
     if {$count == 1 && [dict size [dict get $directions $net [lindex $rows_of 0]]] < 2} { continue }
     set sx [tcl::mathfunc::min {*}[dict get $stub_x $net]]
     while {![free $net $sx]} { incr sx $spine_pitch }
@@ -497,8 +519,8 @@ foreach entry $placed {
     set center [lindex $centers $row_index]
     set inner [lindex $row_inner $row_index]
     foreach item $items {
-        lassign $item device cell origin drops flip
-        box values $origin $center $origin $center
+        lassign $item device cell origin drops flip shift
+        box values $origin [expr {$center + $shift}] $origin [expr {$center + $shift}]
         if {$flip} { getcell $cell v child 0 0 } else { getcell $cell child 0 0 }
         foreach drop $drops {
             lassign $drop net direction px ty

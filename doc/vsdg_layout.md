@@ -8,15 +8,15 @@ ft_vsdg is drawn by one Magic Tcl script, layout/ft_vsdg.tcl, from the kit's dev
 
 Every device keeps the schematic's width, length and single finger, because the models are binned on finger width. Only the unit sources, which the schematic writes as groups with mult, are drawn as separate 1 by 2 um devices. Each device has its own guard ring, tied to its body net.
 
-The devices sit in rows. Below each row runs a channel of metal3 tracks for drains, sources and bodies, and above it a channel for gates. A metal2 drop joins each terminal to its track. Nets that stay within up to four consecutive rows are joined by a metal4 spine beside their own drops, and supplies, biases and longer nets by metal4 spines on the left edge. Tracks of nets that serve one row share levels where their spans allow, and sit next to the devices, with the longer tracks further out.
+The devices sit in rows. Below each row runs a channel of metal3 tracks for drains, sources and bodies, and above it a channel for gates. A metal2 drop joins each terminal to its track. Nets that stay within up to five consecutive rows are joined by a metal4 spine beside their own drops, and supplies, biases and longer nets by metal4 spines on the left edge. Tracks of nets that serve one row share levels where their spans allow, and sit next to the devices, with the longer tracks further out.
 
 | Rows, from the bottom | Contents |
 |---|---|
 | Ramp columns | six columns at a 72 um pitch: a dummy, the ramps m, a, b and d, a dummy. Each column holds the ramp capacitor, the source and cascode, and the reset switch with its driver. |
 | Comparators | the input pair, tail and folding sinks of comparators m, a and b over ramp columns m, a and b, and the rest of each comparator in the row above |
 | Threshold loads | the three 10 kOhm loads between two shorted dummies, then the base sources and cascodes of the three thresholds |
-| Replica A | cascodes, transmission-gate switches and dumps of its eight groups, and the code latch's clock buffers |
-| Code latch | one row for each of the seven bits, with the group's cascode and switches |
+| Steering | for each main group, then for each of replica A's groups: cascode, nfet and pfet switch, and dump, aligned at their lower edges |
+| Code latch | the clock buffers, then one row for each of the seven bits |
 | Unit array | 255 units and a spare dummy in 32 by 8 sites inside a ring of 84 dummies |
 
 The unit array is point symmetric about its centre. Sites are taken in order of distance from the centre, and each pair of opposite sites goes to the group furthest behind its share, so the binary groups of the main array and of replica A interleave at every radius. The two single units of the main array and of replica A, the 128th unit of replica A and the spare share the two central pairs.
@@ -31,16 +31,18 @@ signoff/vsdg.toml (kind analog) holds the block with the threshold line row (ben
 
 | Item | Figure |
 |---|---|
-| Area | 3.12e5 um2 (signoff, ft_vsdg.area_um2) |
+| Area | 3.17e5 um2 (signoff, ft_vsdg.area_um2) |
 | Extracted devices | 587: 458 pfet_01v8, 6 pfet_01v8_lvt, 112 nfet_01v8, 5 res_high_po_1p41, 6 cap_mim_m3_1 |
 | Shorted dummies in the netlist | 87 (LVS drops them, the simulation keeps them) |
 | Parallel units | not merged, each unit is its own device |
-| Wiring capacitance | 1016 capacitors, 5.7 pF in all |
+| Wiring capacitance | 1257 capacitors, 5.85 pF in all |
 
 | Net | Wiring capacitance |
 |---|---|
-| rampm, rampa, rampb, rampd | 40.4, 41.1, 41.1, 28.9 fF |
-| vth, vtha, vthb | 146.3, 105.5, 60.5 fF |
+| rampm, rampa, rampb, rampd | 41.8, 42.0, 41.1, 28.9 fF |
+| vth, vtha, vthb | 59.6, 80.6, 45.5 fF |
+| group nodes g0 to g6 | 4.3 to 19.8 fF |
+| unit drain nodes s3, s6 | 138, 331 fF |
 | comparator o (m, a, b) | 11.0, 11.0, 11.0 fF |
 | comparator ob (m, a, b) | 8.6, 8.6, 7.0 fF |
 | vbu | 463 fF |

@@ -313,6 +313,7 @@ foreach row $rows {
     set high 0
     set gap $clearance
     set items {}
+    set after_tall 0
     foreach entry $row placed_cell $cells {
         lassign $entry device nets at flip
         lassign $placed_cell cell bbox terminals
@@ -330,7 +331,10 @@ foreach row $rows {
             dict set reached $net $row_index 1
         }
         lappend items [list $device $cell $origin $drops $flip $shift]
-        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
+        # a tall gate beside a small device's drops couples to them, so keep it further off
+        set tall [expr {[lindex $bbox 3] - [lindex $bbox 1] > [um 10]}]
+        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + ($tall || $after_tall ? 3 : 1) * $device_gap}]
+        set after_tall $tall
     }
     lappend placed [list $items $low $high $gap $x]
     incr row_index
@@ -339,6 +343,7 @@ foreach row $rows {
 # a net whose rows are consecutive, at most five, is joined by a metal4 spine beside its
 # own drops; supplies, biases and nets that reach further use the spines on the left
 set quiet {vss vdd vbp vbn vcn vcp vbu vbc pwr pwrb}
+set supply {vss vdd pwr pwrb}
 set row_index 0
 foreach entry $placed {
     foreach item [lindex $entry 0] {
@@ -401,7 +406,8 @@ foreach entry $placed {
         if {[dict exists $inner_x $net]} { dict set inner $net [dict get $inner_x $net] }
     }
     # tracks: global nets run to the left edge; others share levels where their spans
-    # do not overlap. Sensitive nets are kept apart by quiet ones where possible.
+    # do not overlap. Signals alternate with supplies, and the biases run outermost behind
+    # a supply, since a logic edge coupled into vbc or vbu disturbs every unit.
     set levels [dict create down {} up {}]
     foreach direction {down up} {
         set spans {}
@@ -419,13 +425,16 @@ foreach entry $placed {
             lappend spans [list $net $left $right [expr {$net in $quiet}]]
         }
         set globals [lsort -index 0 [lmap s $spans {expr {[lindex $s 1] < -100000000 ? $s : [continue]}}]]
-        set loud [lmap s $globals {expr {[lindex $s 3] ? [continue] : $s}}]
-        set calm [lmap s $globals {expr {[lindex $s 3] ? $s : [continue]}}]
+        set loud [lmap s $globals {expr {[lindex $s 0] in $quiet ? [continue] : $s}}]
+        set supplies [lmap s $globals {expr {[lindex $s 0] in $supply ? $s : [continue]}}]
+        set biases [lmap s $globals {expr {[lindex $s 0] in $quiet && [lindex $s 0] ni $supply ? $s : [continue]}}]
         set order {}
-        while {[llength $loud] || [llength $calm]} {
-            if {[llength $loud]} { lappend order [lindex $loud 0]; set loud [lrange $loud 1 end] }
-            if {[llength $calm]} { lappend order [lindex $calm 0]; set calm [lrange $calm 1 end] }
+        foreach span $loud {
+            lappend order $span
+            if {[llength $supplies] > 1} { lappend order [lindex $supplies 0]; set supplies [lrange $supplies 1 end] }
         }
+        set order [concat $order $supplies $biases]
+        if {$direction eq "down"} { set order [lreverse $order] }
         # local tracks take the levels next to the devices and global ones the rest
         set ends {}
         set local {}
@@ -489,26 +498,32 @@ foreach entry $placed {
     incr row_index
 }
 
-# spines on the left: columns are shared by nets whose spans do not overlap
+# spines on the left: columns are shared by nets whose spans do not overlap. Signals take
+# the columns next to the rows, then the supplies, and the biases lie furthest out.
 set intervals {}
 dict for {net list} $net_spans {
-    lappend intervals [list $net [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
+    set group [expr {$net in $supply ? 1 : ($net in $quiet ? 2 : 0)}]
+    lappend intervals [list $net [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list] $group]
 }
 set column_ends {}
-foreach interval [lsort -integer -index 1 $intervals] {
-    lassign $interval net low high
-    set column -1
-    for {set c 0} {$c < [llength $column_ends]} {incr c} {
-        if {[lindex $column_ends $c] < $low - [um 2]} { set column $c; break }
+set first 0
+foreach group {0 1 2} {
+    set first [llength $column_ends]
+    foreach interval [lsort -integer -index 1 [lmap i $intervals {expr {[lindex $i 3] == $group ? $i : [continue]}}]] {
+        lassign $interval net low high
+        set column -1
+        for {set c $first} {$c < [llength $column_ends]} {incr c} {
+            if {[lindex $column_ends $c] < $low - [um 2]} { set column $c; break }
+        }
+        if {$column < 0} {
+            set column [llength $column_ends]
+            lappend column_ends $high
+        } else {
+            lset column_ends $column $high
+        }
+        set spine($net) [expr {-[um 3] - $column * $spine_pitch}]
+        set spine_span($net) [list $low $high]
     }
-    if {$column < 0} {
-        set column [llength $column_ends]
-        lappend column_ends $high
-    } else {
-        lset column_ends $column $high
-    }
-    set spine($net) [expr {-[um 3] - $column * $spine_pitch}]
-    set spine_span($net) [list $low $high]
 }
 
 # devices, drops, tracks and spines

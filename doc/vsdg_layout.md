@@ -8,7 +8,7 @@ ft_vsdg is drawn by one Magic Tcl script, layout/ft_vsdg.tcl, from the kit's dev
 
 Every device keeps the schematic's width, length and single finger, because the models are binned on finger width. Only the unit sources, which the schematic writes as groups with mult, are drawn as separate 1 by 2 um devices. Each device has its own guard ring, tied to its body net.
 
-The devices sit in rows. Below each row runs a channel of metal3 tracks for drains, sources and bodies, and above it a channel for gates. A metal2 drop joins each terminal to its track. Nets that stay within up to five consecutive rows are joined by a metal4 spine beside their own drops, and supplies, biases and longer nets by metal4 spines on the left edge. Tracks of nets that serve one row share levels where their spans allow, and sit next to the devices, with the longer tracks further out.
+The devices sit in rows. Below each row runs a channel of metal3 tracks for drains, sources and bodies, and above it a channel for gates. A metal2 drop joins each terminal to its track. Nets that stay within up to five consecutive rows are joined by a metal4 spine beside their own drops, and supplies, biases and longer nets by metal4 spines on the left edge. Tracks of nets that serve one row share levels where their spans allow, and sit next to the devices, with the longer tracks further out. Among those, signals alternate with supplies and the biases run outermost behind a supply, and the spine columns hold signals nearest the rows, then supplies, then biases, because a logic edge coupled into vbc or vbu disturbs every unit. A device taller than 10 um keeps three times the usual gap to its neighbours.
 
 | Rows, from the bottom | Contents |
 |---|---|
@@ -31,21 +31,22 @@ signoff/vsdg.toml (kind analog) holds the block with the threshold line row (ben
 
 | Item | Figure |
 |---|---|
-| Area | 3.17e5 um2 (signoff, ft_vsdg.area_um2) |
+| Area | 3.19e5 um2 (signoff, ft_vsdg.area_um2) |
 | Extracted devices | 587: 458 pfet_01v8, 6 pfet_01v8_lvt, 112 nfet_01v8, 5 res_high_po_1p41, 6 cap_mim_m3_1 |
 | Shorted dummies in the netlist | 87 (LVS drops them, the simulation keeps them) |
 | Parallel units | not merged, each unit is its own device |
-| Wiring capacitance | 1257 capacitors, 5.85 pF in all |
+| Wiring capacitance | 1282 capacitors, 6.39 pF in all |
 
 | Net | Wiring capacitance |
 |---|---|
-| rampm, rampa, rampb, rampd | 41.8, 42.0, 41.1, 28.9 fF |
-| vth, vtha, vthb | 59.6, 80.6, 45.5 fF |
-| group nodes g0 to g6 | 4.3 to 19.8 fF |
-| unit drain nodes s3, s6 | 138, 331 fF |
+| rampm, rampa, rampb, rampd | 41.9, 42.1, 41.1, 28.9 fF |
+| vth, vtha, vthb | 61.6, 83.8, 47.1 fF |
+| group nodes g0 to g6 | 4.3 to 20.3 fF |
+| unit drain nodes s3, s6 | 128, 296 fF |
+| vbc | 104.5 fF |
 | comparator o (m, a, b) | 11.0, 11.0, 11.0 fF |
 | comparator ob (m, a, b) | 8.6, 8.6, 7.0 fF |
-| vbu | 463 fF |
+| vbu | 620 fF |
 
 | Threshold line, extracted | tt | ss | ff |
 |---|---|---|---|

@@ -2,14 +2,22 @@
 
 ## Symptom
 
-The timing bench at tt on the extracted ft_vsdg gave a delay INL of 4.80 LSB, while the static threshold line of the same extracted netlist has an INL of 0.067 LSB (benches/vsdg_line.sp). An open-loop run of the extracted block at tt with each code held for two frames showed delay steps of 0.54 to 0.83 ns for eight codes (0.63 ns nominal) even in the second, settled frame, and vth swung by about 50 mV within each frame, against 4 mV on the schematic.
+The timing bench at tt on the extracted ft_vsdg gave a delay INL of 4.80 LSB, while the static threshold line of the same extracted netlist has an INL of 0.067 LSB (benches/vsdg_line.sp). With each code held for two frames, the delay steps for eight codes lay between 0.54 and 0.83 ns (0.63 ns nominal) even in the second, settled frame, and the first frame after a code change was off by up to 3.1 LSB against the second.
 
 ## Cause
 
-vth was one long net. Its tracks ran through the seven code latch rows, where the group switches sat, to the threshold loads and the comparator, and it carried 146 fF of wiring, 48 fF of it to vdd. The kick of the comparator's input pair at each ramp reset and release then decayed over several nanoseconds, and the time it took depended on which groups were on.
+vth was one long net. Its tracks ran through the seven code latch rows, where the group switches sat, to the threshold loads and the comparator, and it carried 146 fF of wiring, 48 fF of it to vdd. The kick of the comparator's input pair at each ramp reset and release then decayed over several nanoseconds, and the time it took depended on which groups were on. After a code change the edges of the switch drives q and xb also reached the cascode bias vbc and the unit drain nodes s (128 to 296 fF each, since they run through every row of the unit array) through the wiring. Removing the wiring capacitance of the s nodes, or of vbc and vbu, from the extracted netlist cut the first-frame error at tt to about 0.45 LSB.
 
 ## Fix
 
-The cascodes, switches and dumps of all groups now sit in two rows beside the threshold loads, one for the main array and one for replica A, and vth and vtha are joined by spines beside their own drops. These rows are aligned at the lower edges of their devices, so that a tall cascode does not lengthen every drop. vth carries 59.6 fF of wiring, vtha 80.6 fF and vthb 45.5 fF. In the same open-loop run vth now moves by less than 5 mV within the frame, and the settled steps for eight codes lie between 0.60 and 0.68 ns.
+The cascodes, switches and dumps of all groups now sit in two rows beside the threshold loads, one for the main array and one for replica A, aligned at the lower edges of their devices, and vth and vtha are joined by spines beside their own drops. vth carries 61.6 fF of wiring, vtha 83.8 fF and vthb 47.1 fF. Signals and biases are kept apart by supply tracks in the channels and in the spine columns, and tall devices keep a wider gap. The settled steps are now even, and the first-frame error is smaller, but it is still several times the schematic's.
 
-The first frame after a code change is still off by 57 to 122 ps, early when groups switch off and late when group 3 switches on, where the schematic gives 2 to 3 ps. A group that is switched off is dumped to ground, so a group switched on must first charge its node g from 0 V with its own current, and the drawn g nodes carry 4.3 to 19.8 fF of wiring. The timing bench reads each code in the frame right after the one that latches it, while the sequencer discards that frame after a change of delay code (the design review, finding 19). A dump node held near the threshold would remove most of the swing.
+| Corner | First frame against the next, extracted | Schematic | Settled INL, extracted | Schematic |
+|---|---|---|---|---|
+| tt | 1.36 LSB | 0.21 LSB | 0.90 LSB | 0.69 LSB |
+| ss | 2.69 LSB | 0.61 LSB | 0.44 LSB | 0.65 LSB |
+| ff | 1.76 LSB | 0.09 LSB | 1.70 LSB | 1.76 LSB |
+
+Figures from benches/vsdg_settle.sp (`signoff sim signoff/fretrace.toml vsdg_settle`, with `--schematic` for the schematic), codes 0 to 112 in steps of 16 and 127. The bench holds vctrl at a guess near lock, so its settled INL is read at a step of 60 to 79 ps, not at lock. The run took 220 s of CPU for the three corners on the extracted netlist and 68 s on the schematic.
+
+A group that is switched off is dumped to ground, so a group switched on must first charge its node g from 0 V with its own current. A dump node held near the threshold would remove that swing. The timing bench reads each code in the frame right after the one that latches it, while the sequencer discards that frame after a change of delay code (the design review, finding 19).

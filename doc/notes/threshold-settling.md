@@ -18,6 +18,6 @@ The cascodes, switches and dumps of all groups now sit in two rows beside the th
 | ss | 2.69 LSB | 0.61 LSB | 0.44 LSB | 0.65 LSB |
 | ff | 1.76 LSB | 0.09 LSB | 1.70 LSB | 1.76 LSB |
 
-Figures from benches/vsdg_settle.sp (`signoff sim signoff/fretrace.toml vsdg_settle`, with `--schematic` for the schematic), codes 0 to 112 in steps of 16 and 127. The bench holds vctrl at a guess near lock, so its settled INL is read at a step of 60 to 79 ps, not at lock. The run took 220 s of CPU for the three corners on the extracted netlist and 68 s on the schematic.
+Figures from benches/vsdg_settle.sp (`signoff sim signoff/fretrace.toml vsdg_settle`, with `--schematic` for the schematic), codes 0 to 112 in steps of 16 and 127. The bench holds vctrl at a guess near lock, so its settled INL is read at a step of 60 to 79 ps, not at lock. The run took 220 s of CPU for the three corners on the extracted netlist and 68 s on the schematic. Its largest step is its 100 ps print step, and halving it at tt on the extracted netlist gave a first-frame error of 1.354 LSB against 1.362 LSB, in 87 s of CPU.
 
 A group that is switched off is dumped to ground, so a group switched on must first charge its node g from 0 V with its own current. A dump node held near the threshold would remove that swing. The timing bench reads each code in the frame right after the one that latches it, while the sequencer discards that frame after a change of delay code (the design review, finding 19).

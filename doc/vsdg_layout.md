@@ -58,16 +58,13 @@ signoff/vsdg.toml (kind analog) holds the block with the threshold line row (ben
 
 signoff/fretrace.toml names ft_vsdg as a cell with this layout and spice/ft_vsdg.spice as its schematic, while its leaf cells stay in the library list. Every bench that includes spice/ft_vsdg.spice then simulates the extracted netlist, and spice/ft_vsdg.spice carries no wire estimates. Benches that instantiate the leaf cells directly (the comparator, unit line and span benches) still simulate their schematics.
 
-The timing bench at tt on the extracted netlist (`signoff sim signoff/fretrace.toml timing --corner tt`, 1145 s of CPU) gives the following figures.
+The timing bench at tt on the extracted netlist (`signoff sim signoff/fretrace.toml timing --corner tt`) took 958 s of CPU, against 721 s on the schematic (`--schematic`, where ft_vsdg now carries no wire estimates). The loop locks from above with no reversal, and replica A fires 14.07 ns into the frame, 0.93 ns before the clear. The bench's post-processing gives no figure, because in the frame where code 64 is first read the replica error jumps to -238 ps, outside the 2% band, before it returns to within 32 ps. The main delays in that run, read in the frame after each code is latched, give the following by an endpoint fit.
 
-| Row | Limit | Extracted, tt |
-|---|---|---|
-| lock_time | 1.5 us or less | 0.736 us |
-| lock_monotonic | no reversal | none |
-| loop_gain | 0.2 to 0.6 | 0.242 |
-| delay_span | 9.7216 to 10.1184 ns | 9.741 ns |
-| delay_t0 | 1 to 4 ns | 4.15 ns (not met) |
-| delay_inl | 1.5 LSB or less | 4.87 LSB (not met) |
-| unit_start | 1% or less | 13.9% (not met) |
+| Figure | Limit | Extracted, tt | Schematic, tt |
+|---|---|---|---|
+| Span, code 0 to 127 | 9.7216 to 10.1184 ns | 9.834 ns | 9.846 ns |
+| INL, endpoint fit | 1.5 LSB or less | 0.89 LSB | 1.04 LSB |
+| t0 | 1 to 4 ns | 4.21 ns (not met) | 3.36 ns |
+| Code 127 | before the 14.5 ns reset | 14.04 ns | |
 
-Replica A fires 14.07 ns into the frame, 0.93 ns before the clear, and code 127 at 13.89 ns, 0.61 ns before the reset. The comparators are slower than on the schematic, the thresholds settle more slowly within the frame after a code change, and the unit line's 463 fF of wiring (vbu) slows its start (see the notes on the drawn comparators and on the threshold line).
+The code 64 disturbance of replica A and the first-frame error in benches/vsdg_settle.sp come from the switch drives reaching the shared unit biases, and the slower t0 from the drawn comparator (see the notes on the threshold and on the drawn comparators).

@@ -65,6 +65,6 @@ The timing bench at tt on the extracted netlist (`signoff sim signoff/fretrace.t
 | Span, code 0 to 127 | 9.7216 to 10.1184 ns | 9.834 ns | 9.846 ns |
 | INL, endpoint fit | 1.5 LSB or less | 0.89 LSB | 1.04 LSB |
 | t0 | 1 to 4 ns | 4.21 ns (not met) | 3.36 ns |
-| Code 127 | before the 14.5 ns reset | 14.04 ns | |
+| Code 127 | before the 14.5 ns reset | 14.04 ns | 13.21 ns |
 
 The code 64 disturbance of replica A and the first-frame error in benches/vsdg_settle.sp come from the switch drives reaching the shared unit biases, and the slower t0 from the drawn comparator (see the notes on the threshold and on the drawn comparators).

@@ -566,7 +566,7 @@ foreach entry $placed {
             }
             paint_box metal3 [expr {$left - 60}] [expr {$ty - 40}] [expr {$right + 60}] [expr {$ty + 40}]
             if {![info exists spine($net)] && ![dict exists $label_done $net]} {
-                dict set label_done $net [list metal3 [expr {$right}] $ty]
+                dict set label_done $net [list metal3 [expr {$right + 40}] $ty]
             }
         }
     }
@@ -587,7 +587,7 @@ foreach net [array names spine] {
     lassign $spine_span($net) low high
     set sx $spine($net)
     paint_box metal4 [expr {$sx - 40}] [expr {$low - 50}] [expr {$sx + 40}] [expr {$high + 50}]
-    dict set label_done $net [list metal4 $sx $low]
+    dict set label_done $net [list metal4 $sx [expr {$low + 100}]]
 }
 
 # ports and the nets that benches probe

@@ -1,6 +1,3 @@
-# ft_vsdg layout from the kit's device generators. Devices sit in rows, each with a
-# channel of metal3 tracks below (drains, sources and bodies) and above (gates); metal2
-# drops reach the tracks, and metal4 spines on the left join a net's tracks.
 
 set top ft_vsdg
 snap internal
@@ -41,7 +38,7 @@ proc center {rect} {
     return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
 
-# returns {cell bbox terminals}; a terminal is {role x y direction}
+# cell, bounding box and terminals {role x y direction}
 proc device_cell {kind params} {
     global top device_cells
     set key "$kind $params"
@@ -98,8 +95,8 @@ proc lvt {w l} { return [list sky130_fd_pr__pfet_01v8_lvt [list w $w l $l nf 1 g
 proc mim {w l} { return [list sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] }
 proc poly {l} { return [list sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $l guard 1 viagl 100]] }
 
-# a row entry is {device nets}, nets as {D net G net S net B net} and so on. Every
-# device keeps the schematic's single finger, since the models bin on finger width.
+# row entries
+# Every device keeps the schematic's single finger, because the models bin on finger width.
 set rows {}
 set row {}
 proc add {device nets {at ""} {flip 0}} {
@@ -114,10 +111,9 @@ proc end_row {{align center}} {
 }
 proc mos {d g s b} { return [list D $d G $g S $s B $b] }
 
-# ramps in columns of equal pitch, each column a copy of the others, so that the four
-# ramp nodes carry the same wiring: capacitors with a dummy column at each end, sources,
-# resets, and the comparators above them. The spines of the ramp and input pair nets
-# sit at fixed places left of each column.
+# ramp columns
+# Each column is a translated copy of the others, spines included, so that the ramp
+# nodes carry the same wiring.
 set pitch 72
 set ramps {m ra rampm vgr vcr a ra rampa vgr vcr b rb rampb vgr vcr d rb rampd vdd vdd}
 add [mim 14 14] {T vss M vss} 0
@@ -149,9 +145,9 @@ foreach {name rel ramp gate cascode} $ramps {
 }
 end_row
 
-# comparators: input stage over the ramp columns and the rest in the row above, each
-# comparator a translated copy of the others. The sense inverter and the second buffer
-# are flipped, so that each stage's drains and the next stage's gates meet in one channel.
+# comparators
+# The sense inverter and the second buffer are flipped, so that each stage meets the
+# next one in a single channel.
 set column 1
 foreach {name plus minus} {m rampm vth a rampa vtha b rampb vthb} {
     add [lvt 24 0.35] [mos fp$name $plus tail$name tail$name] [expr {$column * $pitch}]
@@ -186,7 +182,7 @@ foreach {name out} {m tck a fa b fb} {
 }
 end_row
 
-# threshold loads with dummies, and the base currents
+# threshold loads and base currents
 add [poly 41] {A vss Z vss B vss}
 add [poly 41] {A vss Z vth B vss}
 add [poly 41] {A vss Z vtha B vss}
@@ -198,8 +194,8 @@ foreach {base out} {b vth ba vtha bb vthb} {
 }
 end_row
 
-# steering of the main groups and of replica A's, next to the threshold loads so that
-# vth and vtha stay within a few rows: cascode, nfet and pfet switch, and dump of each group
+# group steering
+# It sits beside the threshold loads to keep vth and vtha short.
 foreach group {0 1 2 3 4 5 6} width {0.5 1 2 4 8 16 32} switch {0.42 0.42 0.42 0.42 0.5 1 2} {
     add [pfet $width 0.15] [mos g$group vbc s$group vdd]
     add [nfet $switch 0.15] [mos g$group q$group vth vss]
@@ -216,7 +212,7 @@ foreach group {0 1 2 3 4 5 6 7} width {0.5 1 2 4 8 16 32 0.5} switch {0.42 0.42 
 }
 end_row bottom
 
-# code latch, one row a bit, and its clock buffers
+# code latch
 add [pfet 4 0.25] [mos latb lat vdd vdd]
 add [nfet 2 0.15] [mos latb lat vss vss]
 add [pfet 4 0.25] [mos latt latb vdd vdd]
@@ -238,9 +234,8 @@ foreach bit {0 1 2 3 4 5 6} {
     end_row
 }
 
-# unit array: the 255 units and a spare in 32 by 8 sites, point symmetric about the
-# centre, inside a ring of dummies. Sites are dealt in order of distance from the
-# centre to the group furthest behind its share, so every group spreads evenly.
+# unit array
+# Opposite sites are dealt from the centre outward to the group furthest behind its share.
 set columns 32
 set lines 8
 set groups {}
@@ -287,9 +282,8 @@ for {set i -1} {$i <= $lines} {incr i} {
     end_row
 }
 
-# placement along each row, and the rows that each net reaches. Devices share a centre
-# line, or in a row aligned at the bottom their lower edges, which keeps the drops to
-# the lower channel short beside a tall device.
+# placement
+# A row aligned at the bottom keeps the lower drops short beside a tall device.
 set placed {}
 set row_index 0
 foreach row $rows {
@@ -340,8 +334,7 @@ foreach row $rows {
     incr row_index
 }
 
-# a net whose rows are consecutive, at most five, is joined by a metal4 spine beside its
-# own drops; supplies, biases and nets that reach further use the spines on the left
+# spines inside the rows
 set quiet {vss vdd vbp vbn vcn vcp vbu vbc pwr pwrb}
 set supply {vss vdd pwr pwrb}
 set row_index 0
@@ -405,9 +398,9 @@ foreach entry $placed {
     dict for {net list} $reach {
         if {[dict exists $inner_x $net]} { dict set inner $net [dict get $inner_x $net] }
     }
-    # tracks: global nets run to the left edge; others share levels where their spans
-    # do not overlap. Signals alternate with supplies, and the biases run outermost behind
-    # a supply, since a logic edge coupled into vbc or vbu disturbs every unit.
+    # track levels
+    # Biases run outermost behind a supply, because a logic edge coupled into vbc or vbu
+    # disturbs every unit.
     set levels [dict create down {} up {}]
     foreach direction {down up} {
         set spans {}
@@ -435,7 +428,7 @@ foreach entry $placed {
         }
         set order [concat $order $supplies $biases]
         if {$direction eq "down"} { set order [lreverse $order] }
-        # local tracks take the levels next to the devices and global ones the rest
+        # local tracks nearest the devices
         set ends {}
         set local {}
         foreach span [lsort -integer -index 1 [lmap s $spans {expr {[lindex $s 1] < -100000000 ? [continue] : $s}}]] {
@@ -472,7 +465,7 @@ foreach entry $placed {
     incr row_index
 }
 
-# rows and their channels from the bottom up
+# channel heights
 set y 0
 set row_index 0
 foreach entry $placed {
@@ -498,8 +491,8 @@ foreach entry $placed {
     incr row_index
 }
 
-# spines on the left: columns are shared by nets whose spans do not overlap. Signals take
-# the columns next to the rows, then the supplies, and the biases lie furthest out.
+# spines on the left
+# Signals, supplies and biases take separate columns, for the same reason as the tracks.
 set intervals {}
 dict for {net list} $net_spans {
     set group [expr {$net in $supply ? 1 : ($net in $quiet ? 2 : 0)}]

@@ -22,7 +22,12 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  -o $(@D) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
-layout: $(BUILD)/layout/ft_vsdg.gds
+layout: $(BUILD)/layout/ft_vsdg.gds $(BUILD)/lvs/ft_vsdg.spice
+
+# the cell that the layout is compared with carries no wire estimates
+$(BUILD)/lvs/ft_vsdg.spice: spice/ft_vsdg.spice
+	@mkdir -p $(@D)
+	grep -v '^Cw' $< > $@
 
 # the delay generator, drawn by its script from the kit's device generators
 $(BUILD)/layout/ft_vsdg.gds: layout/ft_vsdg.tcl
@@ -82,6 +87,7 @@ timing-mismatch: all
 
 test: deps all
 	python3 -m pytest -q tests
+	signoff run signoff/vsdg.toml
 	signoff run signoff/fretrace.toml
 
 clean:

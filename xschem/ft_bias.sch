@@ -455,7 +455,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 490 0 0 {name=l358 sig_type=std_logic lab=ibfp}
+C {devices/lab_pin.sym} 1620 490 0 0 {name=l358 sig_type=std_logic lab=fbias}
 C {devices/lab_pin.sym} 1580 520 0 0 {name=l359 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1620 550 0 0 {name=l360 sig_type=std_logic lab=ibfp_x}
 C {devices/lab_pin.sym} 1620 520 0 0 {name=l361 sig_type=std_logic lab=vss}
@@ -483,7 +483,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 490 0 0 {name=l366 sig_type=std_logic lab=ibfr}
+C {devices/lab_pin.sym} 2020 490 0 0 {name=l366 sig_type=std_logic lab=fbias}
 C {devices/lab_pin.sym} 1980 520 0 0 {name=l367 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 2020 550 0 0 {name=l368 sig_type=std_logic lab=ibfr_x}
 C {devices/lab_pin.sym} 2020 520 0 0 {name=l369 sig_type=std_logic lab=vss}
@@ -580,3 +580,71 @@ C {devices/lab_pin.sym} 1020 810 0 0 {name=l394 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 980 780 0 0 {name=l395 sig_type=std_logic lab=pwr}
 C {devices/lab_pin.sym} 1020 750 0 0 {name=l396 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=l397 sig_type=std_logic lab=vdd}
+T {follower gate line: one resistor and both sinks set the source-gate voltage of both followers} 1600 700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 800 0 0 {name=Mfs
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 830 0 1 {name=l5001 sig_type=std_logic lab=ftop}
+C {devices/lab_pin.sym} 1680 800 0 0 {name=l5002 sig_type=std_logic lab=pwrb}
+C {devices/lab_pin.sym} 1720 770 0 1 {name=l5003 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 800 0 1 {name=l5004 sig_type=std_logic lab=vdd}
+T {opens the divider in sleep} 1760 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 950 0 0 {name=Rf1
+W=0.69
+L=168
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1700 920 0 1 {name=l5005 sig_type=std_logic lab=ftop}
+C {devices/lab_pin.sym} 1700 980 0 1 {name=l5006 sig_type=std_logic lab=fbias}
+C {devices/lab_pin.sym} 1680 950 0 0 {name=l5007 sig_type=std_logic lab=vss}
+T {as the old follower resistor, 78k} 1730 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 950 0 0 {name=Rf2
+W=0.69
+L=168
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1900 920 0 1 {name=l5008 sig_type=std_logic lab=ftop}
+C {devices/lab_pin.sym} 1900 980 0 1 {name=l5009 sig_type=std_logic lab=fbias}
+C {devices/lab_pin.sym} 1880 950 0 0 {name=l5010 sig_type=std_logic lab=vss}
+T {as Rf1; 20 uA in 39k keeps 0.78 V across the pair} 1930 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 950 0 0 {name=Rip
+W=0.69
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2100 920 0 1 {name=l5011 sig_type=std_logic lab=fbias}
+C {devices/lab_pin.sym} 2100 980 0 1 {name=l5012 sig_type=std_logic lab=ibfp}
+C {devices/lab_pin.sym} 2080 950 0 0 {name=l5013 sig_type=std_logic lab=vss}
+T {about 10k into the probe follower's 0.8 pF; no dc current} 2130 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 950 0 0 {name=Rir
+W=0.69
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 920 0 1 {name=l5014 sig_type=std_logic lab=fbias}
+C {devices/lab_pin.sym} 2300 980 0 1 {name=l5015 sig_type=std_logic lab=ibfr}
+C {devices/lab_pin.sym} 2280 950 0 0 {name=l5016 sig_type=std_logic lab=vss}
+T {as Rip} 2330 940 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2500 950 0 0 {name=Cfb
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2500 920 0 1 {name=l5017 sig_type=std_logic lab=fbias}
+C {devices/lab_pin.sym} 2500 980 0 1 {name=l5018 sig_type=std_logic lab=vss}
+T {wire estimate} 2530 940 0 0 0.2 0.2 {}

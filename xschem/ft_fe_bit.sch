@@ -164,7 +164,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 570 -230 0 1 {name=l37 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 530 -200 0 0 {name=l38 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 570 -170 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 570 -170 0 1 {name=l39 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 570 -200 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {logic size} 610 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 -350 0 0 {name=M9
@@ -241,7 +241,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l53 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l54 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1020 -170 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 -170 0 1 {name=l55 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {as M11} 1060 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -350 0 0 {name=M13
@@ -279,6 +279,26 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l61 sig_type=std_logic lab=onb}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l62 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 1220 -170 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -170 0 1 {name=l63 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {as M11} 1260 -210 0 0 0.2 0.2 {}
+T {sleep footer} 1500 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M15
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l7001 sig_type=std_logic lab=vssl}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l7002 sig_type=std_logic lab=pwr}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l7003 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=l7004 sig_type=std_logic lab=vss}
+T {with pwr low on, onb and fb float to vdd, so none of their pfets leaks} 1660 -110 0 0 0.2 0.2 {}

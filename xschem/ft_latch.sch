@@ -219,13 +219,13 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -30 -180 0 1 {name=l48 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -70 -150 0 0 {name=l49 sig_type=std_logic lab=clke}
-C {devices/lab_pin.sym} -30 -120 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -30 -120 0 1 {name=l50 sig_type=std_logic lab=vsst}
 C {devices/lab_pin.sym} -30 -150 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {tail, 8/0.15: keeps the tail near vss} 10 -160 0 0 0.2 0.2 {}
 T {input sampling: opens before the tail turns on and closes after it is off, so the kick stays off the followers} -800 100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 200 0 0 {name=M33
 L=0.35
-W=1.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -241,10 +241,10 @@ C {devices/lab_pin.sym} -580 230 0 1 {name=l52 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} -620 200 0 0 {name=l53 sig_type=std_logic lab=trackb}
 C {devices/lab_pin.sym} -580 170 0 1 {name=l54 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -580 200 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {lvt, 1.5/0.35: wider kicks the followers harder at turn-off, narrower slows the held node} -540 190 0 0 0.2 0.2 {}
+T {lvt, 2/0.35: sets the held-node pole for 1 GHz at ss, -40 C} -540 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 200 0 0 {name=M35
 L=0.35
-W=1.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -313,7 +313,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 270 320 0 1 {name=l72 sig_type=std_logic lab=clk1}
 C {devices/lab_pin.sym} 230 350 0 0 {name=l73 sig_type=std_logic lab=tck}
-C {devices/lab_pin.sym} 270 380 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 270 380 0 1 {name=l74 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 270 350 0 1 {name=l75 sig_type=std_logic lab=vss}
 T {logic size} 310 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M39
@@ -351,7 +351,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 320 0 1 {name=l80 sig_type=std_logic lab=clk2}
 C {devices/lab_pin.sym} 380 350 0 0 {name=l81 sig_type=std_logic lab=clk1}
-C {devices/lab_pin.sym} 420 380 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 380 0 1 {name=l82 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 420 350 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {logic size} 460 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 200 0 0 {name=M41
@@ -389,7 +389,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 570 320 0 1 {name=l88 sig_type=std_logic lab=clk3}
 C {devices/lab_pin.sym} 530 350 0 0 {name=l89 sig_type=std_logic lab=clk2}
-C {devices/lab_pin.sym} 570 380 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 570 380 0 1 {name=l90 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 570 350 0 1 {name=l91 sig_type=std_logic lab=vss}
 T {logic size} 610 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=M43
@@ -427,7 +427,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 320 0 1 {name=l96 sig_type=std_logic lab=clke}
 C {devices/lab_pin.sym} 680 350 0 0 {name=l97 sig_type=std_logic lab=clk3}
-C {devices/lab_pin.sym} 720 380 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 380 0 1 {name=l98 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 720 350 0 1 {name=l99 sig_type=std_logic lab=vss}
 T {as M43} 760 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M45
@@ -484,7 +484,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1070 370 0 1 {name=l108 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} 1030 400 0 0 {name=l109 sig_type=std_logic lab=tck}
-C {devices/lab_pin.sym} 1070 430 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1070 430 0 1 {name=l110 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 1070 400 0 1 {name=l111 sig_type=std_logic lab=vss}
 T {opens the sampler on the first gate delay} 1110 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M48
@@ -503,7 +503,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l112 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l113 sig_type=std_logic lab=clke}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l114 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {logic size} 1260 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1350 200 0 0 {name=M49
@@ -541,7 +541,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1370 320 0 1 {name=l120 sig_type=std_logic lab=trackb}
 C {devices/lab_pin.sym} 1330 350 0 0 {name=l121 sig_type=std_logic lab=track}
-C {devices/lab_pin.sym} 1370 380 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1370 380 0 1 {name=l122 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 1370 350 0 1 {name=l123 sig_type=std_logic lab=vss}
 T {pulls the lvt gates up fast} 1410 340 0 0 0.2 0.2 {}
 T {set and reset, equal loads on xa and xb} 500 -700 0 0 0.3 0.3 {}
@@ -580,7 +580,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l128 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l129 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 620 -470 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -470 0 1 {name=l130 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 620 -500 0 1 {name=l131 sig_type=std_logic lab=vss}
 T {logic size} 660 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=M15
@@ -618,7 +618,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -530 0 1 {name=l136 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 780 -500 0 0 {name=l137 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 820 -470 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 -470 0 1 {name=l138 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 820 -500 0 1 {name=l139 sig_type=std_logic lab=vss}
 T {as M14} 860 -510 0 0 0.2 0.2 {}
 T {nor latch, q cleared while run is low} 500 -400 0 0 0.3 0.3 {}
@@ -733,7 +733,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l160 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l161 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 820 -70 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l162 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l163 sig_type=std_logic lab=vss}
 T {logic size} 860 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 950 -100 0 0 {name=M23
@@ -771,7 +771,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 -130 0 1 {name=l168 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l169 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1120 -70 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -70 0 1 {name=l170 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 1120 -100 0 1 {name=l171 sig_type=std_logic lab=vss}
 T {logic size} 1160 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -360 0 0 {name=M25
@@ -828,7 +828,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1270 -130 0 1 {name=l180 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1230 -100 0 0 {name=l181 sig_type=std_logic lab=sa}
-C {devices/lab_pin.sym} 1270 -70 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1270 -70 0 1 {name=l182 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 1270 -100 0 1 {name=l183 sig_type=std_logic lab=vss}
 T {logic size} 1310 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=M28
@@ -847,7 +847,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -130 0 1 {name=l184 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l185 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 1420 -70 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 -70 0 1 {name=l186 sig_type=std_logic lab=vssl}
 C {devices/lab_pin.sym} 1420 -100 0 1 {name=l187 sig_type=std_logic lab=vss}
 T {logic size} 1460 -110 0 0 0.2 0.2 {}
 T {output, low while run is low} 1600 -400 0 0 0.3 0.3 {}
@@ -927,3 +927,42 @@ C {devices/lab_pin.sym} 1680 -100 0 0 {name=l201 sig_type=std_logic lab=runb}
 C {devices/lab_pin.sym} 1720 -70 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 -100 0 1 {name=l203 sig_type=std_logic lab=vss}
 T {logic size} 1760 -110 0 0 0.2 0.2 {}
+T {sleep footers: with run low every node above them floats to vdd and no off pfet sees a drain low} 200 700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=Mft
+L=0.15
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 770 0 1 {name=l6001 sig_type=std_logic lab=vsst}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l6002 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l6003 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 800 0 1 {name=l6004 sig_type=std_logic lab=vss}
+T {tail footer, twice the tail} 360 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mfl
+L=0.15
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 770 0 1 {name=l6005 sig_type=std_logic lab=vssl}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l6006 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 620 830 0 1 {name=l6007 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 800 0 1 {name=l6008 sig_type=std_logic lab=vss}
+T {logic footer; q and cmp keep their own pull-downs to vss, so they stay low in sleep} 660 790 0 0 0.2 0.2 {}

@@ -733,7 +733,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l160 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l161 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 820 -70 0 1 {name=l162 sig_type=std_logic lab=vssl}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l163 sig_type=std_logic lab=vss}
 T {logic size} 860 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 950 -100 0 0 {name=M23
@@ -771,7 +771,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 -130 0 1 {name=l168 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l169 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1120 -70 0 1 {name=l170 sig_type=std_logic lab=vssl}
+C {devices/lab_pin.sym} 1120 -70 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -100 0 1 {name=l171 sig_type=std_logic lab=vss}
 T {logic size} 1160 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -360 0 0 {name=M25

@@ -580,43 +580,24 @@ C {devices/lab_pin.sym} 1020 810 0 0 {name=l394 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 980 780 0 0 {name=l395 sig_type=std_logic lab=pwr}
 C {devices/lab_pin.sym} 1020 750 0 0 {name=l396 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=l397 sig_type=std_logic lab=vdd}
-T {follower gate line: one resistor and both sinks set the source-gate voltage of both followers} 1600 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 800 0 0 {name=Mfs
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 830 0 1 {name=l5001 sig_type=std_logic lab=ftop}
-C {devices/lab_pin.sym} 1680 800 0 0 {name=l5002 sig_type=std_logic lab=pwrb}
-C {devices/lab_pin.sym} 1720 770 0 1 {name=l5003 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1720 800 0 1 {name=l5004 sig_type=std_logic lab=vdd}
-T {opens the divider in sleep} 1760 790 0 0 0.2 0.2 {}
+T {follower gate line: one resistor pair and both sinks set the source-gate voltage of both followers} 1600 700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 950 0 0 {name=Rf1
 W=0.69
 L=168
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1700 920 0 1 {name=l5005 sig_type=std_logic lab=ftop}
+C {devices/lab_pin.sym} 1700 920 0 1 {name=l5005 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1700 980 0 1 {name=l5006 sig_type=std_logic lab=fbias}
 C {devices/lab_pin.sym} 1680 950 0 0 {name=l5007 sig_type=std_logic lab=vss}
-T {as the old follower resistor, 78k} 1730 940 0 0 0.2 0.2 {}
+T {0.69 x 168, 78k} 1730 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 950 0 0 {name=Rf2
 W=0.69
 L=168
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1900 920 0 1 {name=l5008 sig_type=std_logic lab=ftop}
+C {devices/lab_pin.sym} 1900 920 0 1 {name=l5008 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 980 0 1 {name=l5009 sig_type=std_logic lab=fbias}
 C {devices/lab_pin.sym} 1880 950 0 0 {name=l5010 sig_type=std_logic lab=vss}
 T {as Rf1; 20 uA in 39k keeps 0.78 V across the pair} 1930 940 0 0 0.2 0.2 {}
@@ -627,7 +608,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 920 0 1 {name=l5011 sig_type=std_logic lab=fbias}
-C {devices/lab_pin.sym} 2100 980 0 1 {name=l5012 sig_type=std_logic lab=ibfp}
+C {devices/lab_pin.sym} 2100 980 0 1 {name=l5012 sig_type=std_logic lab=lp}
 C {devices/lab_pin.sym} 2080 950 0 0 {name=l5013 sig_type=std_logic lab=vss}
 T {about 10k into the probe follower's 0.8 pF; no dc current} 2130 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 950 0 0 {name=Rir
@@ -637,7 +618,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2300 920 0 1 {name=l5014 sig_type=std_logic lab=fbias}
-C {devices/lab_pin.sym} 2300 980 0 1 {name=l5015 sig_type=std_logic lab=ibfr}
+C {devices/lab_pin.sym} 2300 980 0 1 {name=l5015 sig_type=std_logic lab=lr}
 C {devices/lab_pin.sym} 2280 950 0 0 {name=l5016 sig_type=std_logic lab=vss}
 T {as Rip} 2330 940 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2500 950 0 0 {name=Cfb
@@ -648,3 +629,41 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2500 920 0 1 {name=l5017 sig_type=std_logic lab=fbias}
 C {devices/lab_pin.sym} 2500 980 0 1 {name=l5018 sig_type=std_logic lab=vss}
 T {wire estimate} 2530 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1150 0 0 {name=Mlp
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 1120 0 1 {name=l8001 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 2080 1150 0 0 {name=l8002 sig_type=std_logic lab=pwr}
+C {devices/lab_pin.sym} 2120 1180 0 1 {name=l8003 sig_type=std_logic lab=ibfp}
+C {devices/lab_pin.sym} 2120 1150 0 1 {name=l8004 sig_type=std_logic lab=vss}
+T {opens in sleep, so the followers' 0.8 pF hold the line and a restart needs no bias settling} 2160 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1150 0 0 {name=Mlr
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 1120 0 1 {name=l8005 sig_type=std_logic lab=lr}
+C {devices/lab_pin.sym} 2280 1150 0 0 {name=l8006 sig_type=std_logic lab=pwr}
+C {devices/lab_pin.sym} 2320 1180 0 1 {name=l8007 sig_type=std_logic lab=ibfr}
+C {devices/lab_pin.sym} 2320 1150 0 1 {name=l8008 sig_type=std_logic lab=vss}
+T {as Mlp} 2360 1140 0 0 0.2 0.2 {}

@@ -36,7 +36,7 @@ T {24/0.75, same W/L as M4 at 2.25 times its area: its threshold mismatch reache
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -430 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -370 0 1 {name=l6 sig_type=std_logic lab=ibf}
-T {20 x 20, 0.8 pF: holds the gate against the output kick through Cgd} 630 -410 0 0 0.2 0.2 {}
+T {20 x 20, 0.8 pF: holds the gate against the output kick through Cgd, and holds the line through a sleep} 630 -410 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 -400 0 0 {name=C3
 m=1
 value=5f
@@ -45,25 +45,6 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 800 -430 0 1 {name=l7 sig_type=std_logic lab=ibf}
 C {devices/lab_pin.sym} 800 -370 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {wire estimate} 830 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -220 0 0 {name=M2
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -190 0 1 {name=l9 sig_type=std_logic lab=ibf}
-C {devices/lab_pin.sym} 280 -220 0 0 {name=l10 sig_type=std_logic lab=pwr}
-C {devices/lab_pin.sym} 320 -250 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 -220 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {turns the source off in sleep; long, so it leaks little into the bias line when on} 360 -230 0 0 0.2 0.2 {}
 T {follower} 200 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 100 20 0 0 {name=R1
 W=0.69

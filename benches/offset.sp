@@ -1,16 +1,17 @@
 comparator input offset, follower pair and latch
-* the probe level is bisected, one decision per transient, until it brackets the level at which cmp changes.
-* The offset is the probe less the tap at that level, so the ladder's own error is left out.
+* An operating point first finds the probe level at which the two follower outputs are equal. The probe is then
+* bisected within 16 mV of that level, one decision per short transient, and the offset is the probe less the tap
+* where cmp changes, so the ladder's own error is left out. The follower part and the rest are printed apart.
 vdd vdd 0 {vdd}
 vpwr pwr 0 {vdd}
 vpwrb pwrb 0 0
 rh1 vdd half 100k
 rh2 half 0 100k
 
-* one decision: run at 1 ns, tck at 3 ns
-vtck tcks 0 pwl(0 0 2.95n 0 3.05n {vdd})
+* one decision, tck at 1.5 ns; run is high from the start so the latch tracks in the operating point
+vtck tcks 0 pwl(0 0 1.45n 0 1.55n {vdd})
 rtck tcks tck 50
-vrun runs 0 pwl(0 0 0.95n 0 1.05n {vdd})
+vrun runs 0 {vdd}
 rrun runs run 50
 vlat lats 0 {vdd}
 rlat lats lat 50
@@ -37,19 +38,44 @@ xmd bp bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 xmo ibias bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 xbias vdd 0 ibias pwr pwrb ibcp ibfp ibfr vbn vcn vbp vcp vbu vbc ft_bias
 
-.save v(cmp) v(half) v(probe) v(tap)
+.save v(cmp) v(half) v(probe) v(tap) v(inp) v(inm)
 .control
 set num_threads=1
-let low = -128m
-let high = 128m
+
+* follower part: the probe step that brings the follower outputs together, by a two-point operating point
+let tap0 = 0
+let split0 = 0
+let gain = 0
+let follower = -1
+let centre = 0
+let low = -16m
+let high = 16m
 let difflow = 0
 let diffhigh = 0
 let runs = 0
 let bad = 0
+let step = 0
+let level = 0
+let probe = 0
+let decided = -1
+let diff = -1
+let swing = 0
+op
+let tap0 = v(tap)
+let split0 = v(inp) - v(inm)
+alter vprobe dc = 0.26
+op
+let gain = (v(inp) - v(inm) - split0) / 0.01
+if gain > 0.5
+  let follower = split0 / gain
+end
+let centre = tap0 - follower
+if follower = -1
+  let bad = 1
+end
 
 * both ends first, then halve the bracket
-let step = 0
-while step < 15
+while step < 9
   if step = 0
     let level = low
   end
@@ -59,15 +85,15 @@ while step < 15
   if step > 1
     let level = (low + high) / 2
   end
-  let probe = 0.25 + level
+  let probe = centre + level
   alter vprobe dc = $&probe
-  tran 100p 4.5n 0 20p
+  tran 100p 3n 0 20p
   let input = v(probe) - v(tap)
 
   let decided = -1
   let diff = -1
-  meas tran decided find v(cmp) at=4.4n
-  meas tran diff find input at=2.9n
+  meas tran decided find v(cmp) at=2.9n
+  meas tran diff find input at=1.4n
   let swing = v(half)[0]
   if decided = -1 or diff = -1
     let bad = bad + 1
@@ -98,11 +124,15 @@ while step < 15
   let step = step + 1
 end
 
-if bad = 0 and runs = 15
+if bad = 0 and runs = 9
   let mv = 1e3 * (difflow + diffhigh) / 2
+  let fmv = -1e3 * follower
+  let rest = mv - fmv
+  echo follower_mv = $&fmv
+  echo latch_mv = $&rest
   echo offset_mv = $&mv
 else
-  echo offset not bracketed within 128 mV, or a decision failed
+  echo offset not bracketed within 16 mV of the follower balance, or a decision failed
 end
 .endc
 .end

@@ -49,6 +49,9 @@ xmd bp bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 xmo ibias bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 xbias vdd 0 ibias pwr pwrb ibcp ibfp ibfr vbn vcn vbp vcp vbu vbc ft_bias
 
+* The latch's regeneration nodes hold less charge than the default chgtol of 1e-14 C, so without a smaller one
+* the truncation control lets a step run through the decision and the integration error picks the result.
+.options chgtol=1e-16
 .save v(cmp) v(half)
 .control
 set num_threads=1
@@ -72,7 +75,7 @@ foreach case bottom top
   let low = -4
   let high = 4
   let step = 0
-  while step < 9
+  while step < 10
     if step = 0
       let offset = low
     end
@@ -84,7 +87,7 @@ foreach case bottom top
     end
     let probe = ideal + offset * lsb
     alter vprobe dc = $&probe
-    tran 100p 54.6n 0 20p
+    tran 100p 54.6n
 
     let first = -1
     let decided = -1

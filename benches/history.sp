@@ -50,6 +50,9 @@ xmd bp bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 xmo ibias bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 xbias vdd 0 ibias pwr pwrb ibcp ibfp ibfr vbn vcn vbp vcp vbu vbc ft_bias
 
+* The latch's regeneration nodes hold less charge than the default chgtol of 1e-14 C, so without a smaller one
+* the truncation control lets a step run through the decision and the integration error picks the result.
+.options chgtol=1e-16
 .save v(cmp) v(half) v(tap) v(probe) v(xlatch.gp) v(xlatch.gm) v(xlatch.clke)
 .control
 set num_threads=1
@@ -71,7 +74,7 @@ foreach case bottom top
   let tap = v(tap)
   alterparam tap_level = $&tap
   reset
-  tran 100p 75n 0 20p
+  tran 100p 75n
 
   let swing = v(half)[0]
   let held = v(xlatch.gp) - v(xlatch.gm)

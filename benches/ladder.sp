@@ -31,14 +31,9 @@ rrp vrp vrefp 50
 rrm vrm vrefm 50
 
 xladder vdd 0 pwr pwrb lat r0 r1 r2 r3 r4 r5 r6 r7 vrefp vrefm tap ft_ladder
-xref vdd 0 pwr pwrb tap out ibfr ft_pfe
+* the reference follower is the tap's load; at dc only its gate counts, so its bias line is simply held off
+xref vdd 0 pwr pwrb tap out vdd ft_pfe
 xload out 0 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2
-
-* bias block, fed 10 uA from a pfet mirror on vdd
-iref bp 0 10u
-xmd bp bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
-xmo ibias bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
-xbias vdd 0 ibias pwr pwrb ibcp ibfp ibfr vbn vcn vbp vcp vbu vbc ft_bias
 
 .save v(tap)
 .control

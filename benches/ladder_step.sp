@@ -42,10 +42,13 @@ xmd bp bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 xmo ibias bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 xbias vdd 0 ibias pwr pwrb ibcp ibfp ibfr vbn vcn vbp vcp vbu vbc ft_bias
 
+* The latch's regeneration nodes hold less charge than the default chgtol of 1e-14 C, so without a smaller one
+* the truncation control lets a step run through the decision and the integration error picks the result.
+.options chgtol=1e-16
 .save v(inm) v(tap)
 .control
 set num_threads=1
-tran 100p 150n 0 50p
+tran 100p 150n
 let v127 = -1
 let v22 = -1
 let v42 = -1

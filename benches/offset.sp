@@ -38,6 +38,9 @@ xmd bp bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 xmo ibias bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 xbias vdd 0 ibias pwr pwrb ibcp ibfp ibfr vbn vcn vbp vcp vbu vbc ft_bias
 
+* The latch's regeneration nodes hold less charge than the default chgtol of 1e-14 C, so without a smaller one
+* the truncation control lets a step run through the decision and the integration error picks the result.
+.options chgtol=1e-16
 .save v(cmp) v(half) v(probe) v(tap) v(inp) v(inm)
 .control
 set num_threads=1
@@ -87,7 +90,7 @@ while step < 9
   end
   let probe = centre + level
   alter vprobe dc = $&probe
-  tran 100p 3n 0 20p
+  tran 100p 3n
   let input = v(probe) - v(tap)
 
   let decided = -1

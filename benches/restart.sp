@@ -1,8 +1,8 @@
 first decision after a power-down
 * Four frames run, then pwr, run and lat fall for 200 ns as when en falls, pwr returns at 280 ns and run
 * one frame later. The probe sits 20 LSB on one side of the tap before the power-down and 1 LSB on the
-* other side after it. The latch decides in the first three frames after run, and the decision that counts
-* is the first one the sequencer uses, 80 frames after run; the frames between them are left out to save time.
+* other side after it. The latch decides in the first three frames after run and in the tenth, which is
+* judged. The sequencer uses no decision before the 80th frame, so the tenth is the stricter test.
 vdd vdd 0 {vdd}
 vpwr pwr 0 pwl(0 {vdd} 80n {vdd} 80.1n 0 280n 0 280.1n {vdd})
 vpwrb pwrb 0 pwl(0 0 80n 0 80.1n {vdd} 280n {vdd} 280.1n 0)
@@ -11,8 +11,8 @@ rh2 half 0 100k
 vtck tcks 0 pwl(0 0 4n 0 4.1n {vdd} 15.2n {vdd} 15.3n 0 24n 0 24.1n {vdd} 35.2n {vdd} 35.3n 0
 + 44n 0 44.1n {vdd} 55.2n {vdd} 55.3n 0 64n 0 64.1n {vdd} 75.2n {vdd} 75.3n 0
 + 304n 0 304.1n {vdd} 315.2n {vdd} 315.3n 0 324n 0 324.1n {vdd} 335.2n {vdd} 335.3n 0
-+ 344n 0 344.1n {vdd} 355.2n {vdd} 355.3n 0 1884n 0 1884.1n {vdd} 1895.2n {vdd} 1895.3n 0
-+ 1904n 0 1904.1n {vdd} 1915.2n {vdd} 1915.3n 0)
++ 344n 0 344.1n {vdd} 355.2n {vdd} 355.3n 0 464n 0 464.1n {vdd} 475.2n {vdd} 475.3n 0
++ 484n 0 484.1n {vdd} 495.2n {vdd} 495.3n 0)
 rtck tcks tck 50
 vrun runs 0 pwl(0 0 0.45n 0 0.55n {vdd} 80n {vdd} 80.1n 0 300n 0 300.1n {vdd})
 rrun runs run 50
@@ -46,6 +46,9 @@ xmd bp bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 xmo ibias bp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 xbias vdd 0 ibias pwr pwrb ibcp ibfp ibfr vbn vcn vbp vcp vbu vbc ft_bias
 
+* The latch's regeneration nodes hold less charge than the default chgtol of 1e-14 C, so without a smaller one
+* the truncation control lets a step run through the decision and the integration error picks the result.
+.options chgtol=1e-16
 .save v(cmp) v(half) v(tap) v(xlatch.gp) v(xlatch.gm) v(xlatch.clke)
 .control
 set num_threads=1
@@ -64,7 +67,7 @@ foreach case falling rising
   let tap = v(tap)
   alterparam tap_level = $&tap
   reset
-  tran 100p 1915n
+  tran 100p 495n
 
   let swing = v(half)[0]
   let held = v(xlatch.gp) - v(xlatch.gm)
@@ -73,8 +76,8 @@ foreach case falling rising
     let expect = 0
   end
 
-  * the last frame before the power-down, the first three after it, and the first that counts
-  foreach start 64n 304n 324n 344n 1904n
+  * the last frame before the power-down, the first three after it, and the tenth
+  foreach start 64n 304n 324n 344n 484n
     let stop = $start + 10.4n
     let decided = -1
     let tail = -1
@@ -96,7 +99,7 @@ foreach case falling rising
       if $start = 304n
         echo first_{$case}_lsb = $&odl
       end
-      if $start > 1000n
+      if $start > 400n
         let judged = judged + 1
         if high ne expect
           let wrong = wrong + 1

@@ -117,17 +117,17 @@ T {as M3} -440 -510 0 0 0.2 0.2 {}
 T {termination, 2R to vrefm through an always-on copy of a leg switch} -300 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} -200 -250 0 0 {name=R1
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -200 -280 0 1 {name=l37 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} -200 -220 0 1 {name=l38 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} -220 -250 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {unit: 0.69 x 120, about 56k, so the switches and the reference path stay within 0.15 LSB} -170 -260 0 0 0.2 0.2 {}
+T {unit: 0.69 x 90, about 43k: the body capacitance of the units sets the settling after a carry, and it grows with the square of the length} -170 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -200 -100 0 0 {name=R2
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 340 -550 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {as M6} 380 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -350 0 0 {name=R3
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 180 -350 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {as R1} 230 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=R4
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 180 -200 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {as R1} 230 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -50 0 0 {name=R5
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -282,7 +282,7 @@ C {devices/lab_pin.sym} 740 -550 0 1 {name=l87 sig_type=std_logic lab=vss}
 T {as M6} 780 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -350 0 0 {name=R6
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} 580 -350 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {as R1} 630 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -200 0 0 {name=R7
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -302,7 +302,7 @@ C {devices/lab_pin.sym} 580 -200 0 0 {name=l93 sig_type=std_logic lab=vss}
 T {as R1} 630 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -50 0 0 {name=R8
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -360,7 +360,7 @@ C {devices/lab_pin.sym} 1140 -550 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {as M6} 1180 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -350 0 0 {name=R9
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -370,7 +370,7 @@ C {devices/lab_pin.sym} 980 -350 0 0 {name=l115 sig_type=std_logic lab=vss}
 T {as R1} 1030 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -200 0 0 {name=R10
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} 980 -200 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {as R1} 1030 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -50 0 0 {name=R11
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -438,7 +438,7 @@ C {devices/lab_pin.sym} 1540 -550 0 1 {name=l137 sig_type=std_logic lab=vss}
 T {as M6} 1580 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -350 0 0 {name=R12
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -448,7 +448,7 @@ C {devices/lab_pin.sym} 1380 -350 0 0 {name=l140 sig_type=std_logic lab=vss}
 T {as R1} 1430 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -200 0 0 {name=R13
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -458,7 +458,7 @@ C {devices/lab_pin.sym} 1380 -200 0 0 {name=l143 sig_type=std_logic lab=vss}
 T {as R1} 1430 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -50 0 0 {name=R14
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -516,7 +516,7 @@ C {devices/lab_pin.sym} 1940 -550 0 1 {name=l162 sig_type=std_logic lab=vss}
 T {as M6} 1980 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 -350 0 0 {name=R15
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} 1780 -350 0 0 {name=l165 sig_type=std_logic lab=vss}
 T {as R1} 1830 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 -200 0 0 {name=R16
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -536,7 +536,7 @@ C {devices/lab_pin.sym} 1780 -200 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {as R1} 1830 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -50 0 0 {name=R17
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -594,7 +594,7 @@ C {devices/lab_pin.sym} 2340 -550 0 1 {name=l187 sig_type=std_logic lab=vss}
 T {as M6} 2380 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 -350 0 0 {name=R18
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -604,7 +604,7 @@ C {devices/lab_pin.sym} 2180 -350 0 0 {name=l190 sig_type=std_logic lab=vss}
 T {as R1} 2230 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 -200 0 0 {name=R19
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -614,7 +614,7 @@ C {devices/lab_pin.sym} 2180 -200 0 0 {name=l193 sig_type=std_logic lab=vss}
 T {as R1} 2230 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 -50 0 0 {name=R20
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -672,7 +672,7 @@ C {devices/lab_pin.sym} 2740 -550 0 1 {name=l212 sig_type=std_logic lab=vss}
 T {as M6} 2780 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -350 0 0 {name=R21
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -682,7 +682,7 @@ C {devices/lab_pin.sym} 2580 -350 0 0 {name=l215 sig_type=std_logic lab=vss}
 T {as R1} 2630 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -200 0 0 {name=R22
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -692,7 +692,7 @@ C {devices/lab_pin.sym} 2580 -200 0 0 {name=l218 sig_type=std_logic lab=vss}
 T {as R1} 2630 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 -50 0 0 {name=R23
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -750,22 +750,22 @@ C {devices/lab_pin.sym} 3140 -550 0 1 {name=l237 sig_type=std_logic lab=vss}
 T {as M6} 3180 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 -350 0 0 {name=R24
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 3000 -380 0 1 {name=l238 sig_type=std_logic lab=g7}
-C {devices/lab_pin.sym} 3000 -320 0 1 {name=l239 sig_type=std_logic lab=s7}
+C {devices/lab_pin.sym} 3000 -320 0 1 {name=l239 sig_type=std_logic lab=h7a}
 C {devices/lab_pin.sym} 2980 -350 0 0 {name=l240 sig_type=std_logic lab=vss}
 T {as R1} 3030 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 -200 0 0 {name=R25
 W=0.69
-L=120
+L=90
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 3000 -230 0 1 {name=l241 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 3000 -170 0 1 {name=l242 sig_type=std_logic lab=g7}
+C {devices/lab_pin.sym} 3000 -170 0 1 {name=l242 sig_type=std_logic lab=h7b}
 C {devices/lab_pin.sym} 2980 -200 0 0 {name=l243 sig_type=std_logic lab=vss}
 T {as R1} 3030 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -400 0 0 {name=M22
@@ -799,3 +799,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -200 0 0 {name=C4 W=5 L=5 MF=1 model=cap_
 C {devices/lab_pin.sym} 3400 -230 0 1 {name=l250 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 3400 -170 0 1 {name=l251 sig_type=std_logic lab=vss}
 T {5 x 5, 50 fF: holds the tap against the follower's gate kick as the latch stops tracking; 3 ns with the ladder's output resistance} 3430 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3150 -350 0 0 {name=R24b
+W=0.69
+L=90
+model=res_high_po
+spiceprefix=X
+mult=2}
+C {devices/lab_pin.sym} 3150 -380 0 1 {name=l9004 sig_type=std_logic lab=h7a}
+C {devices/lab_pin.sym} 3150 -320 0 1 {name=l9005 sig_type=std_logic lab=s7}
+C {devices/lab_pin.sym} 3130 -350 0 0 {name=l9006 sig_type=std_logic lab=vss}
+T {R24 and R24b, each two units in parallel: the leg at four times the area, for the 127 to 128 step, and slower, so the carry's overshoot at the tap is smaller} 3180 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3150 -200 0 0 {name=R25b
+W=0.69
+L=90
+model=res_high_po
+spiceprefix=X
+mult=2}
+C {devices/lab_pin.sym} 3150 -230 0 1 {name=l9007 sig_type=std_logic lab=h7b}
+C {devices/lab_pin.sym} 3150 -170 0 1 {name=l9008 sig_type=std_logic lab=g7}
+C {devices/lab_pin.sym} 3130 -200 0 0 {name=l9009 sig_type=std_logic lab=vss}
+T {as R24b} 3180 -210 0 0 0.2 0.2 {}

@@ -1,15 +1,30 @@
-# The latch decides against a held difference of 5 mV
-
-This failure is open. It was seen in a typical capture, and the capture at ss shows the same signature.
+# The sampler kick moved the held difference at the top of the range
 
 ## Symptom
 
-In a typical capture made before the pump start moved to 16 frames, the loop locked to within 20 ps and the main comparator fired 0.09 ns after the crest of the sine, yet the sequencer reported the first code of its window, 7.5 LSB below the crest. After the change the typical capture reports 140 for a crest at 140.5, but the capture at ss, with its loop locked to 98 ps, again reports the first code. A rerun of the earlier typical capture that saved the latch's nodes shows that the held difference between the probe and reference sides was +5 to +6 mV at the moment the sampling switches open, in each of the last three frames before the result. The latch decided high in the first of them and low in the next two.
+In a typical capture the sequencer reported the first code of its window, 7.5 LSB below the crest, and the capture at ss did the same. A rerun that saved the latch's nodes showed a held difference of +5 to +6 mV in the last frames before the result, with decisions both high and low. In the decision bench at ff the top case (vrefm 0.3 V, code 255, probe one LSB above the tap) decided low.
 
 ## Cause
 
-The sampling switches leave the StrongARM input gates on about 4.5 fF of MIM capacitance each. When the latch regenerates, the drains of the input pair fall and couple back through the gate-drain capacitance, so the held difference moved by up to 10 mV during the first 0.2 ns of regeneration (to -4 mV in a frame that decided low, to +14 mV in one that decided high). Which way it moves depends on the state of the latch's internal nodes from the previous decision. The held nodes also ring by about 1 mV from step to step, so part of the swing may be numerical. The offset bench does not show the effect because it compares two inputs that are almost equal and moves them slowly.
+Two effects were mixed in these runs.
+
+The sampling switches release their channel charge and the trackb edge into the follower outputs while they turn off, and both outputs rise by 25 to 35 mV. The probe follower's gate is held by 50 Ohm, so its output recovers at once. The reference follower's gate is the ladder tap, which gives way through the follower's own gate-source capacitance (about 45 fF against 60 fF on the tap), so its output stays up longer. The held nodes follow the two outputs until the switches are fully off, and they keep a share of the difference. The kick grows with the switch charge, so it is small at the bottom of the range and largest at the top. Frames that decided high and frames that decided low moved alike, so the latch keeps no memory of the previous decision. The shift seen as the tail turns on was:
+
+| Case, history bench layout | tt | ss | ff |
+|---|---|---|---|
+| bottom (vrefm 0 V, code 26) | +0.03 LSB | 0 LSB | 0 LSB |
+| top (vrefm 0.3 V, code 230) | -0.45 LSB | -0.2 LSB | -0.8 LSB |
+
+The rest was numerical. The regeneration nodes hold less charge than ngspice's default chgtol, so the time step was not held back through the decision, and decisions with up to 18 LSB at the held nodes came out wrong with a 50 ps or 100 ps largest step (see charge-tolerance.md).
 
 ## Fix
 
-Not done yet. The candidates are a larger hold capacitor with a wider sampling switch to keep the bandwidth, a cascode or a small preamplifier between the held nodes and the StrongARM's input pair, and a check with a smaller time step that separates the circuit's kickback from the integration's ringing.
+Each follower has a 2 kOhm res_high_po (0.69 x 4) in series with its gate, so the probe side's gate gives way under the kick as the tap does. Both followers keep the same cell, and the resistor adds nothing at dc. With 1 kOhm the top shift was -0.1 LSB at ff, and with 2 kOhm it is within 0.15 LSB at every corner and level. The sampling switches are 2/0.35 for bandwidth, and the kick stays balanced with them. Every deciding bench sets chgtol to 1e-16.
+
+The rows that cover it, from the schematic (signoff sim with --corner tt,ss,ff):
+
+| Row, bench | tt | ss | ff |
+|---|---|---|---|
+| decision_after_reversal, history (wrong decisions) | 0 | 0 | 0 |
+| dc_probe_error, dc_probe | see the datasheet | | |
+| decision_margin, decide (ns) | 1.07 | 0.58 | 1.18 |

@@ -583,24 +583,24 @@ C {devices/lab_pin.sym} 1020 780 0 0 {name=l397 sig_type=std_logic lab=vdd}
 T {follower gate line: one resistor pair and both sinks set the source-gate voltage of both followers} 1600 700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 950 0 0 {name=Rf1
 W=0.69
-L=168
+L=180
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 920 0 1 {name=l5005 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1700 980 0 1 {name=l5006 sig_type=std_logic lab=fbias}
 C {devices/lab_pin.sym} 1680 950 0 0 {name=l5007 sig_type=std_logic lab=vss}
-T {0.69 x 168, 78k} 1730 940 0 0 0.2 0.2 {}
+T {0.69 x 180, 84k} 1730 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 950 0 0 {name=Rf2
 W=0.69
-L=168
+L=180
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1900 920 0 1 {name=l5008 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 980 0 1 {name=l5009 sig_type=std_logic lab=fbias}
 C {devices/lab_pin.sym} 1880 950 0 0 {name=l5010 sig_type=std_logic lab=vss}
-T {as Rf1; 20 uA in 39k keeps 0.78 V across the pair} 1930 940 0 0 0.2 0.2 {}
+T {as Rf1; 20 uA in 42k set 0.84 V, enough current for 1 GHz at ss, -40 C and 0.3 V across the source at ss, 1.62 V} 1930 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 950 0 0 {name=Rip
 W=0.69
 L=20

@@ -1,6 +1,6 @@
 comparator input offset, follower pair and latch
 * An operating point first finds the probe level at which the two follower outputs are equal. The probe is then
-* bisected within 16 mV of that level, one decision per short transient, and the offset is the probe less the tap
+* bisected within 48 mV of that level, one decision per short transient, and the offset is the probe less the tap
 * where cmp changes, so the ladder's own error is left out. The follower part and the rest are printed apart.
 vdd vdd 0 {vdd}
 vpwr pwr 0 {vdd}
@@ -51,8 +51,8 @@ let split0 = 0
 let gain = 0
 let follower = -1
 let centre = 0
-let low = -16m
-let high = 16m
+let low = -48m
+let high = 48m
 let difflow = 0
 let diffhigh = 0
 let runs = 0
@@ -78,7 +78,7 @@ if follower = -1
 end
 
 * both ends first, then halve the bracket
-while step < 9
+while step < 11
   if step = 0
     let level = low
   end
@@ -127,7 +127,7 @@ while step < 9
   let step = step + 1
 end
 
-if bad = 0 and runs = 9
+if bad = 0 and runs = 11
   let mv = 1e3 * (difflow + diffhigh) / 2
   let fmv = -1e3 * follower
   let rest = mv - fmv
@@ -135,7 +135,7 @@ if bad = 0 and runs = 9
   echo latch_mv = $&rest
   echo offset_mv = $&mv
 else
-  echo offset not bracketed within 16 mV of the follower balance, or a decision failed
+  echo offset not bracketed within 48 mV of the follower balance, or a decision failed
 end
 .endc
 .end

@@ -166,9 +166,9 @@ C {devices/lab_pin.sym} 320 -410 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {as M11} 360 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=M1
-L=0.15
-W=4
-nf=1
+L=0.3
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -183,11 +183,11 @@ C {devices/lab_pin.sym} -180 -330 0 1 {name=l40 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l41 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} -180 -270 0 1 {name=l42 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -180 -300 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {input pair 4/0.15: fast at 0.8 V common mode at ss -40 C} -140 -310 0 0 0.2 0.2 {}
+T {input pair 8/0.3 in two fingers: four times the area of a 4/0.15 for offset, still fast at 0.84 V common mode at ss, -40 C} -140 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=M2
-L=0.15
-W=4
-nf=1
+L=0.3
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} -580 230 0 1 {name=l52 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} -620 200 0 0 {name=l53 sig_type=std_logic lab=trackb}
 C {devices/lab_pin.sym} -580 170 0 1 {name=l54 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -580 200 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {lvt, 2/0.35: sets the held-node pole for 1 GHz at ss, -40 C} -540 190 0 0 0.2 0.2 {}
+T {lvt, 2/0.35: sets the held-node pole for 1 GHz at ss, -40 C; a wider switch kicks the followers harder than the gate resistors balance} -540 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 200 0 0 {name=M35
 L=0.35
 W=2

@@ -2,16 +2,25 @@
 
 ## Symptom
 
-The first offset bench ramped the probe by 0.25 mV a frame through a ±20 mV window. At tt, 15 of 30 mismatch samples found no transition, and each sample took about 2 CPU minutes.
+The offset bench gave 28.4 mV one sigma over 30 samples at tt (-88 to +68 mV), and each sample took about 35 CPU seconds. An earlier version of the bench, which ramped the probe through a window of 20 mV, found no transition in half of the samples.
 
 ## Cause
 
-The window was too small for the offset. The follower's level shift is the bias current times its 78 kOhm resistor (0.78 V), so a mismatch between the two sink currents ibfp and ibfr moves the two shifts apart by 0.78 V times the current error. In operating points of five mismatch samples (their decks run outside signoff) the two sinks differed by 0.1 to 4%, and the followers alone were 8 to 26 mV apart with the probe equal to the tap. The latch adds an offset of the same order.
+Each follower set its own level shift with its own bias sink and its own 78k resistor, so the sink mismatch (an 8/1 nfet at 10 uA moves its current by about 2% one sigma) and the resistor mismatch went straight into the difference of the two shifts. Once the followers shared one bias, the latch was the larger part, and its 4/0.15 input pair alone is 6 mV one sigma. The pfet_01v8_lvt threshold mismatch coefficient in the kit (10.9 mV um) is three times that of nfet_01v8 (3.4 mV um), so every lvt device in the path counts.
 
 ## Fix
 
-The bench now bisects the probe level, one decision per short transient, over ±128 mV in 15 decisions, and takes the offset as the probe less the tap at the level where cmp changes. A sample takes about 35 CPU seconds. The reference is the ladder itself at code 128, so the tap capacitor and the ladder's output resistance are included.
+ft_bias makes one follower gate line from both sinks and a pair of 0.69 x 180 res_high_po, and both followers' current sources (pfet_01v8_lvt 24/0.75) hang on it, so sinks and resistors no longer reach the difference. Each follower keeps 0.8 pF on its end of the line behind 10k. The latch's input pair is 8/0.3, four times the area of the first one.
 
-## Open
+The bench now takes the follower part from two operating points (the probe step that brings the follower outputs together) and bisects the probe within 48 mV of that level in 11 short decisions, so a sample costs about 8 CPU seconds. The follower part and the rest are printed apart. Figures from the schematic, 30 samples, `signoff sim signoff/fretrace.toml offset --corner tt,ss,ff`:
 
-The one-sigma offset over 30 samples is 28 mV at tt (from -88 to +68 mV), far above the 3 mV in the plan. Feeding both followers from one bias node would make the sink mismatch move both shifts together, and larger or more strongly driven sink devices in ft_bias would shrink it. Neither has been shown in a signoff run, and the latch's own contribution has not been broken down further.
+| Part, one sigma | tt | ss | ff |
+|---|---|---|---|
+| followers (four lvt devices) | 4.6 mV | 5.2 mV | 4.3 mV |
+| latch, sampling switches and kick | 5.1 mV | 5.6 mV | 4.5 mV |
+| comparator offset (comparator_offset row) | 7.6 mV | 8.3 mV | 6.9 mV |
+| mean offset | -0.7 mV | -0.8 mV | -0.5 mV |
+
+With mismatch off the offset is 0.1 mV at every corner. The whole run costs about 4 CPU minutes a corner.
+
+The follower part is the threshold mismatch of M4 (16/0.5, 3.9 mV each) and M3 (24/0.75, 2.6 mV each), so a larger follower would be needed to go further, at the cost of bandwidth. In the latch, the input pair is now about 2.2 mV a device, and the rest comes from the regeneration devices and the charge of the lvt sampling switches. A latch with every core device at four times its area (8/0.3 pair, 6/0.3 or 12/0.15 regeneration pair, 4/0.3 or 8/0.15 pfets, 16/0.15 tail) did not decide within the 1.6 ns at ss, -40 C, 1.62 V, where xa and xb stay near 0.65 V, the nfet threshold, before they part.

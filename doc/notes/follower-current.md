@@ -12,14 +12,17 @@ The latch input pin also hides a pole. The sampling switch and the held node for
 
 ## Fix
 
-Both follower devices are 16/0.5 in four fingers. The source-gate voltage and so the level shift are unchanged, and the current doubles (about 140 uA each at tt and 27 C, and 40 uA at ss, -40 C and 1.62 V). The n-well estimate was raised to 13 fF for the larger well.
+Both follower devices were made 16/0.5 in four fingers, and the bandwidth is taken on the held node behind the sampling switch, which is what the latch decides on.
 
-The bandwidth is now taken on the held node behind the sampling switch. The hold capacitors were reduced to 1.5 x 1.5 um and the boost capacitors to 1.2 x 1.2 um, keeping their ratio. At tt the held node reaches 1.18 GHz at -40 C and 1.36 GHz at 85 C.
+The followers now sit on one shared gate line. The line's source-gate voltage is 20 uA in 42k (two 0.69 x 180 res_high_po in parallel), 0.84 V, which doubles the current at ss, -40 C and 1.62 V against the first 0.78 V. The current sources are pfet_01v8_lvt 24/0.75 on vdd, and the followers are gated at their drains by an nfet, so no gate drop sits in series with the source. The sampling switches are 2/0.35 and the latch's input pair is 8/0.3. Follower current and bandwidth, from the schematic (probe at 0.5 V, `signoff sim signoff/fretrace.toml probe_bw`):
+
+| Corner | Current in each follower | Held node -3 dB |
+|---|---|---|
+| tt, 27 C | 139 uA | |
+| ss, 1.62 V, -40 C | 54 uA | 1.125 GHz |
+| ss, 1.62 V, 85 C | | 1.152 GHz |
+| ff, 85 C | 184 uA | |
+
+The followers draw about 0.28 mA together at tt, as the first circuit did, against 160 uA in the power budget.
 
 A latch without series switches was also tried, with its input pair on the follower outputs (8/0.15 pair, 16/0.15 tail). Its bandwidth was 1.75 GHz at tt and -40 C, but the pair's kickback during the decision reached the reference follower through the ladder tap, and the comparator showed a systematic offset of -14.9 mV at tt with the tap capacitor (-33 mV without). The series switches were kept.
-
-## Open
-
-The followers now draw about 0.28 mA together at tt, against 160 uA in the power budget.
-
-At ss, -40 C and 1.62 V the held node is below 1 GHz (0.92 GHz in a trial run outside signoff with these sizes). With the probe at 0 V the lvt sampling switch, whose body is at vdd, conducts so little that the held node reached only 0.20 GHz in the same trial with the earlier 2 x 2 um hold capacitors. A switch with a boosted gate is the likely remedy, because a sampler without series switches loads the followers with the decision's kickback.

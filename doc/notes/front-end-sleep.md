@@ -16,4 +16,9 @@ Every leaky gate now pulls down through an nfet footer gated by pwr (code latche
 
 | Supply or pin | tt | ss | ff |
 |---|---|---|---|
-| total, uA | see the datasheet | | |
+| ft_bias | 0.05 nA | 0.03 nA | 0.40 nA |
+| both followers | 0.02 nA | 0.003 nA | 1.4 nA |
+| ft_latch | 0.08 nA | 0.03 nA | 5.3 nA |
+| ft_ladder | 0.18 nA | 0.09 nA | 5.9 nA |
+| vrefp, vrefm, probe, ibias | 0.03 nA | 0.003 nA | 1.6 nA |
+| total (front_end_sleep row) | 0.0004 uA | 0.0002 uA | 0.015 uA |

@@ -21,10 +21,11 @@ The rest was numerical. The regeneration nodes hold less charge than ngspice's d
 
 Each follower has a 2 kOhm res_high_po (0.69 x 4) in series with its gate, so the probe side's gate gives way under the kick as the tap does. Both followers keep the same cell, and the resistor adds nothing at dc. With 1 kOhm the top shift was -0.1 LSB at ff, and with 2 kOhm it is within 0.15 LSB at every corner and level. The sampling switches are 2/0.35 for bandwidth, and the kick stays balanced with them. Every deciding bench sets chgtol to 1e-16.
 
-The rows that cover it, from the schematic (signoff sim with --corner tt,ss,ff):
+The rows that cover it, from the schematic (`signoff sim signoff/fretrace.toml history dc_probe decide`, every corner):
 
 | Row, bench | tt | ss | ff |
 |---|---|---|---|
-| decision_after_reversal, history (wrong decisions) | 0 | 0 | 0 |
-| dc_probe_error, dc_probe | see the datasheet | | |
-| decision_margin, decide (ns) | 1.07 | 0.58 | 1.18 |
+| decision_after_reversal, history: wrong decisions | 0 | 0 | 0 |
+| smallest held difference as the tail turns on, history, for 1 LSB | 0.72 LSB | 0.73 LSB | 0.69 LSB |
+| dc_probe_error, dc_probe | 0.17 LSB | 0.14 LSB | 0.17 LSB |
+| decision_margin, decide | 0.98 ns | 0.57 ns | 0.98 ns |

@@ -13,3 +13,5 @@ When trackb rises, the sampling switches release their channel charge into the f
 A 5 x 5 um MIM capacitor (about 50 fF) is placed on the tap, so the gate of the reference follower stays close to its DC level during the kick. The sampling switches were reduced from 2/0.35 to 1.5/0.35, which cuts the charge they release by a quarter. With the smaller hold capacitors described in follower-current.md, the held difference now moves by +0.16 mV at the bottom and -0.37 mV at the top, and both cases decide correctly with 1.08 ns to spare before the reset.
 
 The capacitor slows the ladder. In the ladder step bench the 127 to 128 step at delay code 0 is 11 LSB off 7 ns after the code arrives and 0.14 LSB off in the second frame, which is the comparison the sequencer uses. The two errors give a time constant of about 4.6 ns. Large jumps of the reference code happen only when the delay code changes, and the sequencer then discards a frame, so a 255 code jump has 47 ns to settle. Estimated from the time constant, it is then within 0.01 LSB. A larger capacitor would cut the kick further but would spend this margin.
+
+The switches are 2/0.35 again since a 2 kOhm gate resistor in each follower balances the kick between the two sides (latch-held-kickback.md). The settling figures above were taken with ngspice's default chgtol and read too low; with 1e-16 the 127 to 128 step was 1.0 LSB off at tt in the second frame, which the shorter ladder units mend (ladder-carry-settling.md).

@@ -19,8 +19,13 @@ Three states caused this. In sleep the sampling switches leave the held nodes fl
 
 ## Fix
 
-The follower bias line is now shared and is isolated by two nfet switches in sleep, so the followers' 0.8 pF hold it through the power-down and no bias settles at a restart. The followers are gated at the foot, so their current sources carry no current in sleep while the line holds. The held nodes and the tap still start from their sleep levels, which costs two frames. The restart_decision row judges the tenth frame after run, which is stricter than the sequencer's 80, with the probe 1 LSB from the tap after 20 LSB the other way, in both directions.
+The follower bias line is now shared and is isolated by two nfet switches in sleep, so the followers' 0.8 pF hold it through the power-down and no bias settles at a restart. The followers are gated at the foot, so their current sources carry no current in sleep while the line holds. The restart_decision row judges the tenth frame after run, which is stricter than the sequencer's 80, with the probe 1 LSB from the tap after 20 LSB the other way, in both directions. Held difference as the tail turns on, for a probe 1 LSB above the tap (restart bench, from the schematic; a settled frame reads about 0.93 LSB):
 
-| Frame after run, restart bench | tt | ss | ff |
+| Frame after run | tt | ss | ff |
 |---|---|---|---|
-| see the datasheet | | | |
+| 1 | 73 LSB | 93 LSB | 51 LSB |
+| 2 | 1.12 LSB | 1.61 LSB | 1.40 LSB |
+| 3 | 1.12 LSB | 1.25 LSB | 1.31 LSB |
+| 10 | 0.94 LSB | 1.05 LSB | 0.94 LSB |
+
+The first frame after run is still far off. At wake the reference follower's output falls from vdd to its level within a nanosecond and pulls the tap about 0.35 V below ground through its gate-source capacitance, and the ladder needs about eight of its time constants to bring the tap back. Holding the sampling switches on through the sleep, so that the held nodes follow the followers, made the first frame worse (100 to 128 LSB) and the second as well (3.4 LSB the wrong way at ss), and was not kept. A first decision as good as any other would need the follower outputs held near their level through the sleep, which costs current, or a tap that is released only after the followers settle, which the 24 ns between pwr and the first decision do not allow.

@@ -12,15 +12,15 @@ ngspice bounds the local truncation error of each capacitor's charge by reltol t
 
 Every front-end bench that decides or settles sets chgtol to 1e-16. The decision then no longer depends on the largest step, and the runs are shorter because the step control is trusted: the history bench at ss takes 7 CPU seconds with a 1 ns print step and 16 seconds with a 20 ps largest step, and both give the same decisions and held values within 0.01 LSB. The same setting is needed in any deck in which the latch decides, the whole-macro capture included.
 
-Each transient figure was checked by halving the largest step (100 ps, the print step, against 50 ps). Runs at ss from the schematic, with `ngspice -b` on the deck as signoff writes it:
+Each transient figure was checked by halving the largest step (100 ps, the print step, against 50 ps), at ss, from the schematic, with ngspice run on the deck and cells that `signoff sim signoff/fretrace.toml BENCH --corner ss` writes and with signoff's start-up file:
 
-| Bench, figure | 100 ps | 50 ps | Limit |
-|---|---|---|---|
-| decide, margin_ns | 0.631 | 0.597 | at least 0 |
-| history, wrong (held_lsb) | 0 (0.866) | 0 (0.872) | 0 |
-| dc_probe, error_lsb | 0.297 | 0.297 | 0.5 |
-| restart, wrong (held_lsb) | 0 (0.903) | 0 (0.911) | 0 |
-| ladder_step, error27_lsb | 2.823 | 2.824 | 0.5 |
-| offset, offset_mv (mismatch off) | 0.098 | 0.098 | reported |
+| Bench, figure | 100 ps | 50 ps | Limit | CPU at 100 ps |
+|---|---|---|---|---|
+| decide, margin_ns | 0.573 | 0.549 | at least 0 | 3 s |
+| history, wrong (held_lsb) | 0 (0.729) | 0 (0.739) | 0 | 8 s |
+| dc_probe, error_lsb | 0.141 | 0.141 | 0.5 | 71 s |
+| restart, wrong (held_lsb) | 0 (0.899) | 0 (0.902) | 0 | 28 s |
+| ladder_step, error27_lsb | 0.0184 | 0.0184 | 0.5 | 4 s |
+| offset, offset_mv, mismatch off | 0.058 | 0.058 | reported | 7 s a sample |
 
-The ladder step figure in this table is from the ladder before its units were shortened (see ladder-carry-settling.md).
+The typical whole-macro capture on these cells, with chgtol at 1e-16 and its own 100 ps step, reports transition code 141 for a crest at 140.5 (crest_error_lsb 0.5), but takes 30 CPU minutes against about 11 without the option, because the small charge bound holds back the step across the whole macro. A bound of 1e-15 C already keeps the history bench's decisions right at ss with a 100 ps step.

@@ -1,5 +1,5 @@
 front-end systematic error with a dc probe, deciding every frame
-* The probe level at which the decision at code c changes is bisected, one short two-frame run a step.
+* The probe level at which the decision at code c changes is bisected, one short three-frame run a step.
 * The first frame decides at code c-1 as in an ascending sweep. Code c is loaded while lat is high and is
 * compared twice, and only the second comparison counts, as in the sequencer.
 vdd vdd 0 {vdd}

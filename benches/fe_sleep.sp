@@ -53,23 +53,20 @@ set num_threads=1
 
 * a static run from the operating point, so a node the operating point left undecided can settle
 tran 1n 40n
-let names = 0
 let total = 0
 let done = 0
-foreach part vbias vfollow vlatch vladder vrp vrm vprobe
-  let current = -1
+* a measure that fails leaves its marker, and the total is then not printed
+foreach part vbias vfollow vlatch vladder vrp vrm vprobe vibias
+  let current = 1
   meas tran current avg i($part) from=20n to=40n
-  let ua = -1e6 * current
-  echo {$part}_ua = $&ua
-  let total = total + abs(ua)
-  let done = done + 1
+  if current ne 1
+    let ua = 1e6 * abs(current)
+    echo {$part}_ua = $&ua
+    let total = total + ua
+    let done = done + 1
+  end
 end
-let pin = -1
-meas tran pin avg i(vibias) from=20n to=40n
-let ua = 1e6 * pin
-echo ibias_ua = $&ua
-let total = total + abs(ua)
-if done = 7
+if done = 8
   echo total_ua = $&total
 end
 .endc

@@ -23,4 +23,10 @@ Each transient figure was checked by halving the largest step (100 ps, the print
 | ladder_step, error27_lsb | 0.0184 | 0.0184 | 0.5 | 4 s |
 | offset, offset_mv, mismatch off | 0.058 | 0.058 | reported | 7 s a sample |
 
-The typical whole-macro capture on these cells, with chgtol at 1e-16 and its own 100 ps step, reports transition code 141 for a crest at 140.5 (crest_error_lsb 0.5), but takes 30 CPU minutes against about 11 without the option, because the small charge bound holds back the step across the whole macro. A bound of 1e-15 C already keeps the history bench's decisions right at ss with a 100 ps step.
+The typical whole-macro capture on these cells, with chgtol at 1e-16 and its own 100 ps step, reports transition code 141 for a crest at 140.5 (crest_error_lsb 0.5), but takes 30 CPU minutes against about 11 without the option, because the small charge bound holds back the step across the whole macro. A bound of 1e-15 C already keeps the history bench's decisions right at ss with a 100 ps step. On the same cells at tt, with bypass=1 in each case (the capture deck with one .options line added, run outside CI):
+
+| Capture options | Transition code, crest at 140.5 | CPU |
+|---|---|---|
+| bypass=1 | 136 (4.5 LSB low) | 9.1 min |
+| bypass=1, chgtol=1e-15 | 140 (0.5 LSB) | 13.7 min |
+| chgtol=1e-16, no bypass | 141 (0.5 LSB) | 30 min |

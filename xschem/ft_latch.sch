@@ -272,7 +272,7 @@ T {as C1} 80 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 450 0 0 {name=C3 W=1.2 L=1.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 420 0 1 {name=l64 sig_type=std_logic lab=clke}
 C {devices/lab_pin.sym} -100 480 0 1 {name=l65 sig_type=std_logic lab=gp}
-T {1.2 x 1.2: lifts the held inputs about 0.3 V as the tail turns on, for speed at 0.8 V} -70 440 0 0 0.2 0.2 {}
+T {1.2 x 1.2: lifts the held inputs about 0.1 V as the tail turns on, for speed at 0.84 V} -70 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 50 450 0 0 {name=C4 W=1.2 L=1.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 50 420 0 1 {name=l66 sig_type=std_logic lab=clke}
 C {devices/lab_pin.sym} 50 480 0 1 {name=l67 sig_type=std_logic lab=gm}

@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} -380 -600 0 1 {name=l11 sig_type=std_logic lab=vdd}
 T {precharge, logic size} -340 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -600 0 0 {name=M5
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -50,10 +50,10 @@ C {devices/lab_pin.sym} -180 -570 0 1 {name=l12 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} -220 -600 0 0 {name=l13 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} -180 -630 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -180 -600 0 1 {name=l15 sig_type=std_logic lab=vdd}
-T {regeneration, 2/0.15} -140 -610 0 0 0.2 0.2 {}
+T {regeneration, 4/0.15: twice the area of a 2/0.15 for offset; wider still and the latch no longer decides in time at ss, -40 C} -140 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -600 0 0 {name=M6
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 320 -600 0 1 {name=l23 sig_type=std_logic lab=vdd}
 T {as M9} 360 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -450 0 0 {name=M3
 L=0.15
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,10 +107,10 @@ C {devices/lab_pin.sym} -180 -480 0 1 {name=l24 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} -220 -450 0 0 {name=l25 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} -180 -420 0 1 {name=l26 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} -180 -450 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {regeneration, 3/0.15} -140 -460 0 0 0.2 0.2 {}
+T {regeneration, 6/0.15, for offset as M5} -140 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -450 0 0 {name=M4
 L=0.15
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

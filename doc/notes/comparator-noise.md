@@ -10,14 +10,14 @@ In the first circuit the two followers' separate bias sinks and resistors domina
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| sampling switches (the held nodes' kT/C) | 525 uV | 423 uV | 611 uV |
-| follower current sources M3 | 325 uV | 251 uV | 376 uV |
-| follower devices M4 | 322 uV | 248 uV | 366 uV |
-| gate resistors R1 (2 kOhm) | 302 uV | 250 uV | 317 uV |
-| ladder | 198 uV | 164 uV | 230 uV |
-| latch and bias, other devices | 143 uV | 108 uV | 176 uV |
-| total at the held nodes | 798 uV | 636 uV | 914 uV |
-| comparator_noise, referred to the probe | 857 uV | 677 uV | 986 uV |
+| sampling switches (the held nodes' kT/C) | 522 uV | 421 uV | 603 uV |
+| follower current sources M3 | 320 uV | 250 uV | 368 uV |
+| follower devices M4 | 316 uV | 246 uV | 356 uV |
+| gate resistors R1 (2 kOhm) | 298 uV | 246 uV | 312 uV |
+| ladder | 211 uV | 176 uV | 244 uV |
+| latch and bias, other devices | 135 uV | 103 uV | 164 uV |
+| total at the held nodes | 792 uV | 634 uV | 901 uV |
+| comparator_noise, referred to the probe | 850 uV | 676 uV | 970 uV |
 
 ## Fix
 

@@ -16,8 +16,8 @@ Each transient figure was checked by halving the largest step (100 ps, the print
 
 | Bench, figure | 100 ps | 50 ps | Limit | CPU at 100 ps |
 |---|---|---|---|---|
-| decide, margin_ns | 0.573 | 0.549 | at least 0 | 3 s |
-| history, wrong (held_lsb) | 0 (0.729) | 0 (0.739) | 0 | 8 s |
+| decide, margin_ns | 0.414 | 0.389 | at least 0 | 3 s |
+| history, wrong (held_lsb) | 0 (0.730) | 0 (0.741) | 0 | 10 s |
 | dc_probe, error_lsb | 0.141 | 0.141 | 0.5 | 71 s |
 | restart, wrong (held_lsb) | 0 (0.899) | 0 (0.902) | 0 | 28 s |
 | ladder_step, error27_lsb | 0.0184 | 0.0184 | 0.5 | 4 s |

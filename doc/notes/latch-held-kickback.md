@@ -30,4 +30,4 @@ The rows that cover it, from the schematic (`signoff sim signoff/fretrace.toml h
 | dc_probe_error, dc_probe | 0.17 LSB | 0.14 LSB | 0.17 LSB |
 | decision_margin, decide | 0.91 ns | 0.41 ns | 0.85 ns |
 
-At ff, 85 C and 1.62 V (`--corner ff --at vdd=1.62`), a crossing outside CI, the history bench decides right with 0.44 LSB left at the held nodes for 1 LSB at the top of the range, the dc probe error is 0.33 LSB and the decision margin 0.67 ns.
+At ff, 85 C and 1.62 V (`--corner ff --at vdd=1.62`), a crossing outside CI, the history bench decides right with 0.44 LSB left at the held nodes for 1 LSB at the top of the range, the dc probe error is 0.36 LSB and the decision margin 0.67 ns.

@@ -18,8 +18,8 @@ Each transient figure was checked by halving the largest step (100 ps, the print
 |---|---|---|---|---|
 | decide, margin_ns | 0.414 | 0.389 | at least 0 | 3 s |
 | history, wrong (held_lsb) | 0 (0.730) | 0 (0.741) | 0 | 10 s |
-| dc_probe, error_lsb | 0.141 | 0.141 | 0.5 | 71 s |
-| restart, wrong (held_lsb) | 0 (0.899) | 0 (0.902) | 0 | 28 s |
+| dc_probe, error_lsb | 0.141 | 0.141 | 0.5 | 57 s |
+| restart, wrong (held_lsb) | 0 (0.897) | 0 (0.903) | 0 | 29 s |
 | ladder_step, error27_lsb | 0.0184 | 0.0184 | 0.5 | 4 s |
 | offset, offset_mv, mismatch off | 0.058 | 0.058 | reported | 7 s a sample |
 

@@ -22,3 +22,5 @@ The units are 0.69 x 90 (about 43k) instead of 0.69 x 120, and the MSB leg is bu
 | 0.69 x 90, MSB leg at four times the area | 0.20 LSB | 0.68 LSB |
 
 The last line is the design. Its systematic dnl with mismatch off is 0.12 LSB at ss.
+
+The settling figures in the table come from ngspice run without signoff's start-up file, and the dnl figures from signoff runs. With signoff's start-up file, which sets ngbehavior to hsa, a 0.69 x 90 unit has 8.1 fF of body capacitance at ss instead of 16.3 fF, and the design's ladder_step error at ss is 0.018 LSB instead of 0.20 LSB. The row holds under both readings, and the length was chosen on the slower one. Its worst dnl over 30 samples is 0.67, 0.68 and 0.67 LSB at tt, ss and ff (`signoff sim signoff/fretrace.toml ladder --corner tt,ss,ff`).

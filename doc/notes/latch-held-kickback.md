@@ -21,7 +21,7 @@ The rest was numerical. The regeneration nodes hold less charge than ngspice's d
 
 Each follower has a 2 kOhm res_high_po (0.69 x 4) in series with its gate, so the probe side's gate gives way under the kick as the tap does. Both followers keep the same cell, and the resistor adds nothing at dc. With 1 kOhm the top shift was -0.1 LSB at ff, and with 2 kOhm it is within 0.15 LSB at every corner and level. The sampling switches are 2/0.35 for bandwidth, and the kick stays balanced with them. Every deciding bench sets chgtol to 1e-16.
 
-The rows that cover it, from the schematic (`signoff sim signoff/fretrace.toml history dc_probe decide`, every corner):
+The shifts in the first table and the gate resistor trials were run with plain ngspice, without signoff's start-up file. The rows that cover it, from the schematic (`signoff sim signoff/fretrace.toml history dc_probe decide`, every corner):
 
 | Row, bench | tt | ss | ff |
 |---|---|---|---|

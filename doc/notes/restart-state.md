@@ -6,7 +6,7 @@ The design review of the first circuit (finding 21) saw a capture that was resta
 
 ## Cause
 
-The restart bench drops pwr, run and lat for 200 ns after four decisions with the probe 20 LSB on one side of the tap, and brings them back with the probe 1 LSB on the other side. In the first circuit:
+The restart bench drops pwr, run and lat for 200 ns after four decisions with the probe 20 LSB on one side of the tap, and brings them back with the probe 1 LSB on the other side. In the first circuit (plain ngspice, without signoff's start-up file):
 
 | Frame after run | Held difference as the tail turns on, 1 LSB input, tt |
 |---|---|

@@ -31,13 +31,9 @@ rrp vrp vrefp 50
 rrm vrm vrefm 50
 
 xladder vdd 0 pwr pwrb lat r0 r1 r2 r3 r4 r5 r6 r7 vrefp vrefm tap ft_ladder
-xref vdd 0 pwr pwrb tap out ibf ft_pfe
+* the reference follower is the tap's load; at dc only its gate counts, so its bias line is simply held off
+xref vdd 0 pwr pwrb tap out vdd ft_pfe
 xload out 0 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2
-
-* ibf sink: kit nfet mirror from 10 uA
-ibias vdd bn 10u
-xmb bn bn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
-xmo ibf bn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
 
 .save v(tap)
 .control

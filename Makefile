@@ -15,11 +15,11 @@ all: netlists sequencer synth layout
 
 netlists: $(NETLISTS)
 
-$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+$(BUILD)/netlist/%.spice: $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
-	  -o $(@D) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; exit 1; }
+	  -o $(@D) -N $(@F) xschem/$*.sch > $@.log 2>&1 || { cat $@.log; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 layout: $(BUILD)/layout/ft_vsdg.gds $(BUILD)/lvs/ft_vsdg.spice

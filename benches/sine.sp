@@ -11,6 +11,10 @@ fretrace sine capture, whole macro on transistors with the sequencer in d_cosim
 .include $ROOT/spice/ft_core.spice
 
 .options klu
+* The latch's regeneration nodes hold a few fC, below the default chgtol of 1e-14 C, so the step
+* control would let a step run through the regeneration and the integration error pick the bit.
+* Device bypass wins back most of the time that the smaller bound costs.
+.options chgtol=1e-15 bypass=1
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -78,7 +78,7 @@ set num_threads=1
 option klu
 save vdd#branch vdd_logic#branch vibias_meter#branch vrefp#branch vrefm#branch vclk_meter#branch ven#branch
 + vcfg#branch vprobe#branch vdd run fclk xcore.pwr xcore.vctrl
-tran 1n $&t_stop 0 5n
+tran 1n $&t_stop 0 1n
 rusage trantime tranpoints totiter
 
 * two windows of five clock periods each, to show the current has settled

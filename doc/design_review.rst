@@ -71,3 +71,47 @@ The plan was reviewed against the requirements before any circuit was designed, 
      - moderate
      - One ready per delay code, at the first code with cmp low, else at the last code of the window. A low first code means at or below the window.
      - ``sequencer`` bench (windows below, inside and above the node).
+   * - Comparator offset of 28 mV one sigma, set by each follower's own open-loop bias sink.
+     - serious
+     - Both followers take their current from one shared bias line of two large resistors, isolated in sleep; the latch's input and regeneration pairs are larger.
+     - ``offset`` over 30 samples at tt, ss and ff: 7.0, 7.6 and 6.6 mV one sigma, above the 6 mV aim (followers about 4.7 mV, latch and sampler about 4.3 mV). ``noise``: 0.85, 0.68 and 0.97 mV rms, above the 0.6 mV aim, half of it the held nodes' kT/C.
+   * - A capture with a DC probe at ff is 5.5 LSB low, an error that appears only when the latch decides every frame.
+     - serious
+     - The cause was numerical: with the default chgtol of 1e-14 C a time step ran through the latch's regeneration and the integration error picked the bit. Every deck in which the latch decides sets chgtol to 1e-15 C or less. The followers' gates see matched impedances, so the sampler's kick moves both held nodes alike.
+     - ``dc_probe`` (probe near 0 V and 0.5 V, deciding every frame) at tt, ss and ff: 0.17, 0.14 and 0.17 LSB. ``history`` (1 LSB right after 20 LSB the other way): no wrong decision at any corner. ``sine`` at tt, ss and ff: 0.5 LSB.
+   * - vctrl is not held through a sleep at ff (the clamp's pull-up leaks 70 nA into the hold capacitor).
+     - serious
+     - Nothing on vctrl is a short pfet any more. The up source is held reversed while asleep, the clamp reaches vctrl through a 0.25 um switch, and the clamp's replicas are cut off by nfets.
+     - ``cp`` row vctrl_hold (change across 10 us asleep and the wake-up) at tt, ss and ff: -0.56, -0.33 and -1.04 mV against 1 mV (ff listed as not met). ``power`` at ff prints the drift across its 10 us sleep.
+   * - The core's logic leaks 5.7 uA asleep at ff and 85 C.
+     - serious
+     - Logic pfets at L = 0.25 um (an off device leaks about 6 pA there against 37 nA at 0.15 um), sleep footers on the latch and the code latches.
+     - ``loop_sleep``, ``vsdg_sleep`` and ``fe_sleep`` at every corner; ``power`` at ff from a static run of the whole macro with every pin apart.
+   * - The clamp reaches only 1.12 times the lock current at ss and -40 C.
+     - moderate
+     - The clamp level is referenced to a replica of the V-to-I converter.
+     - ``cp`` rows clamp_current, ceiling_current and converter_range at every corner, ``loop_clamp`` from vctrl at 0 V and at half its lock value at every corner. The converter itself reaches only 32.5 uA at ss against a lock current of 23.4 uA, short of the plan's range.
+   * - The pump bench cannot fail (not listed, figures echoed after the run).
+     - moderate
+     - The pump bench is listed and measures after its runs.
+     - ``cp`` rows at tt, ss and ff.
+   * - CI cannot afford the corners (377 to 391 CPU minutes).
+     - serious
+     - Unit groups as single instances with mult, lean logic, the power bench split into short runs, the sleep read from a static run, and each transient's step set by its error control.
+     - The README's results table gives each bench's CPU time from the CI run.
+   * - The timing bench may read settling as INL.
+     - moderate
+     - Each code is held for two frames and read in the second, as the sequencer does. Most of the 2.3 LSB INL at ss was the idac's group switch running out of headroom near 0.6 V, mended with a pfet in parallel.
+     - ``timing`` reports the first-frame error apart (code_settling); ``vsdg_settle`` on the delay generator alone.
+   * - The comparator bench drives the ramp through 50 Ohm.
+     - minor
+     - The comparator is driven from ft_ramp, with the ramp current from ft_cp.
+     - ``ctcomp`` at tt, ss and ff: 22.3, 13.7 and 25.4 ps of spread.
+   * - A restarted capture reports the window's first code.
+     - serious
+     - The follower bias line holds through sleep, so nothing settles at a restart; the wrong code itself was the charge-tolerance error above.
+     - ``restart`` (the tenth decision after run, 1 LSB after 20 LSB the other way) at every corner: no wrong decision. The whole-macro case with en dropped mid-sweep is not built yet.
+   * - The typical capture's result depends on the time step.
+     - serious
+     - chgtol of 1e-15 C in the capture, and each transient bench shown converged once.
+     - ``sine`` at tt with the largest step halved; the table of each bench's step check is in the design notes.

@@ -1,7 +1,7 @@
 fretrace power: the core from sleep, acquiring and asleep again
 
-* t_on, t_off, t_stop, t_max and clk_high come from scripts/power_bench.py, with an .ic on
-* vctrl where a run starts from a held value
+* t_on, t_off, t_stop, t_max, clk_high and clk_period come from scripts/power_bench.py, with
+* an .ic on vctrl where a run starts from a held value
 .include $ROOT/spice/ft_core.spice
 
 .param v_refp=0.4 v_refm=0.2
@@ -11,7 +11,7 @@ fretrace power: the core from sleep, acquiring and asleep again
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-vclk clk_src 0 pulse(0 {clk_high} 2n 100p 100p 4.9n 10n)
+vclk clk_src 0 pulse(0 {clk_high} 2n 100p 100p {clk_period/2 - 100p} {clk_period})
 rclk clk_src clk 50
 ven en_src 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd} {t_off} {vdd} {t_off + 100p} 0)
 ren en_src en 50

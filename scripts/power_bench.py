@@ -14,10 +14,11 @@ BAND = 0.02 * PERIOD
 LOCK_FRAMES = 5
 
 # runs of power_core.sp: en rises at t_on and falls at t_off, in seconds
-ACTIVE = {"t_on": 50e-9, "t_off": 1.05e-6, "t_stop": 1.05e-6, "t_max": 100e-12, "clk_high": "{vdd}"}
-LOCK = {"t_on": 50e-9, "t_off": 0.9e-6, "t_stop": 1e-6, "t_max": 100e-12, "clk_high": "{vdd}"}
-SLEEP = {"t_on": 20e-6, "t_off": 21e-6, "t_stop": 9.9e-6, "t_max": 20e-9, "clk_high": 0}
-WAKE = {"t_on": 50e-9, "t_off": 1e-6, "t_stop": 0.5e-6, "t_max": 100e-12, "clk_high": "{vdd}"}
+ACTIVE = {"t_on": 50e-9, "t_off": 1.05e-6, "t_stop": 1.05e-6, "t_max": 100e-12, "clk_high": "{vdd}", "clk_period": 10e-9}
+LOCK = {"t_on": 50e-9, "t_off": 0.9e-6, "t_stop": 1e-6, "t_max": 100e-12, "clk_high": "{vdd}", "clk_period": 10e-9}
+# the clock is held low asleep, where its edges would only set breakpoints
+SLEEP = {"t_on": 20e-6, "t_off": 21e-6, "t_stop": 9.9e-6, "t_max": 20e-9, "clk_high": 0, "clk_period": 1.0}
+WAKE = {"t_on": 50e-9, "t_off": 1e-6, "t_stop": 0.7e-6, "t_max": 100e-12, "clk_high": "{vdd}", "clk_period": 10e-9}
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -151,7 +152,7 @@ class Bench:
         print(f"first_lock_us = {lock * 1e6:.4f}")
         print(f"vctrl_sleep_drift_mv = {(sleep_run['vctrl_end'] - lock_run['vctrl_end']) * 1e3:.3f}")
         if relock is None:
-            print("power: no relock within 0.45 us of the wake-up")
+            print("power: no relock within 0.65 us of the wake-up")
             return
         print(f"relock_us = {relock * 1e6:.4f}")
 

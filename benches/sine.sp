@@ -13,7 +13,8 @@ fretrace sine capture, whole macro on transistors with the sequencer in d_cosim
 .options klu
 * The latch's regeneration nodes hold a few fC, below the default chgtol of 1e-14 C, so the step
 * control would let a step run through the regeneration and the integration error pick the bit.
-* Device bypass wins back most of the time that the smaller bound costs.
+* Device bypass trims part of the cost of the smaller bound; the run still takes about 9 to 10 CPU
+* minutes a corner (doc/notes/transient-step.md).
 .options chgtol=1e-15 bypass=1
 
 vdd vdd 0 {vdd}

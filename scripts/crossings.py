@@ -24,12 +24,13 @@ CORNERS = [
 
 # the shortest bench that exercises each block
 BENCHES = {
-    "decide": "ft_pfe, ft_latch, ft_bias",
-    "ladder": "ft_ladder",
+    "decide": "ft_bias, ft_pfe, ft_latch",
+    "ladder": "ft_ladder, ft_fe_bit",
     "ctcomp": "ft_ramp, ft_ctcomp",
+    "vsdg_units": "ft_idac, ft_iref",
     "cp": "ft_cp",
     "clkgen": "ft_clkgen",
-    "timing": "ft_idac, ft_iref, ft_pfd and the loop",
+    "timing": "ft_pfd and the whole loop",
 }
 
 BENCH_KEYS = ("deck", "command", "cell", "post", "minutes", "may_fail", "as_printed")

@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/ft_*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all deps netlists sequencer synth layout layout-plot capture plots test sequencer-bench sequencer-reset crossings timing-mismatch clean
+.PHONY: all deps netlists sequencer synth layout layout-plot capture plots test sequencer-bench sequencer-reset crossings restart-capture timing-mismatch clean
 
 all: netlists sequencer synth layout
 
@@ -79,6 +79,9 @@ plots: deps
 # records too long for CI, written into doc/
 crossings: all
 	python3 scripts/crossings.py
+
+restart-capture: all
+	python3 scripts/restart_capture.py
 
 timing-mismatch: all
 	python3 scripts/record.py --out doc/timing-mismatch.md --runs build/timing-mismatch/spec --title "Timing bench under mismatch" \

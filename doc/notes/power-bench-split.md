@@ -20,3 +20,16 @@ The bench is a script (scripts/power_bench.py) that runs four short decks, each 
 | power_core, lock, sleep and wake (ff) | ft_core through lock, 10 us asleep with a 20 ns largest step, and the wake-up, each run starting from the vctrl that the run before it left | relock time, vctrl drift asleep |
 
 Active power is the supply current of the core and the sequencer, plus the bias pin's 10 uA, times vdd, plus the power that the references deliver.
+
+## Step check
+
+Each run's largest step was halved once, on the schematic, with ngspice run on the decks and cells that the clean-clone CI run of 2026-12-21 wrote (build/signoff/fretrace/spec/power/tt and ff), changing only the step:
+
+| Run | Figure | Own step | Half the step | Limit |
+|---|---|---|---|---|
+| power_core, acquiring, tt | core_active_ua | 925.60 uA at 100 ps | 924.83 uA at 50 ps | |
+| power_logic, tt | logic_active_ua | 30.48 uA at 5 ns | 29.83 uA at 2.5 ns | |
+| both, tt | active_mw | 1.7394 mW | 1.7368 mW | 2 mW |
+| power_sleep, ff | sleep_ua | 0.10481 uA at 1 ns | 0.10462 uA at 0.5 ns | 2 uA |
+
+The runs at half the step took 420 s (power_core) and 252 s (power_logic) of transient analysis time at tt, and 51 s (power_sleep) at ff. The relock runs were not checked this way.

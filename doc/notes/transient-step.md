@@ -17,3 +17,7 @@ Decks that hold XSPICE bridges or d_cosim have a second cost. ngspice then lower
 ## Whole-macro capture and its step
 
 The whole-macro capture gave 133 instead of 141 when its largest step went from 100 ps to 200 ps (the design review, finding 22): the latch's regeneration charge was below the step control's charge tolerance, so the step size, not the circuit, picked the bit (doc/notes/charge-tolerance.md). With chgtol at 1e-15 C and device bypass the sine deck gave 141 for the crest at 140.5 LSB at tt, ss and ff, in 10.1, 8.9 and 9.5 CPU minutes (three runs side by side on this machine, schematic, `signoff sim signoff/fretrace.toml sine`). Halving its largest step at tt (`--at step_scale=0.5`, 50 ps) gave 141 again, in 612 CPU seconds.
+
+## Sleep benches
+
+The two static sleep benches were rerun at ff with their largest step halved from 1 ns to 0.5 ns, on the decks and cells that the clean-clone CI run of 2026-12-21 wrote, with signoff's start-up file, on the schematic. vsdg_sleep gave 15.4716 nA against 15.4698 nA (limit 250 nA), and fe_sleep 0.0146318 uA against the same figure (limit 0.35 uA).

@@ -23,8 +23,6 @@ GAIN_MAX_ERROR = 1e-9
 # frames averaged for the static error
 STATIC_FRAMES = 5
 
-# the unit threshold is compared just before a frame starts, where no comparator is near its threshold
-UNIT_SAMPLE = -0.5e-9
 
 COLUMNS = ["time", "v(en)", "v(ra)", "v(rb)", "v(fa)", "v(fb)", "v(tck)", "v(lat)",
            "v(pen)", "v(clamp)", "v(vctrl)", "code", "units", "ramp"]
@@ -55,6 +53,16 @@ def value_at(time, values, instant):
             high = middle
     fraction = (instant - time[low]) / (time[high] - time[low])
     return values[low] + fraction * (values[high] - values[low])
+
+
+def mean_between(time, values, start, stop):
+    """Time average of a column from start to stop, trapezoidal on the table's own points."""
+    inside = [index for index, instant in enumerate(time) if start < instant < stop]
+    points = [(start, value_at(time, values, start))]
+    points += [(time[index], values[index]) for index in inside]
+    points.append((stop, value_at(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
 
 
 def build_frames(table, half):
@@ -219,9 +227,12 @@ def analyse(table, with_codes=True, after=0.0):
     first_pumped = pumped[0]
     figures["clamp_frames"] = sum(1 for frame in frames[first_pumped:] if frame["clamped"])
 
-    if reference == en_rise:
-        units_start = value_at(time, table["units"], frames[first_pumped]["start"] + UNIT_SAMPLE)
-        units_final = value_at(time, table["units"], frames[-1]["start"] + UNIT_SAMPLE)
+    # the comparators' kickback moves the unit threshold by a few percent within a frame, in a
+    # pattern that depends on which replicas fired, so its mean over a whole frame is compared
+    if reference == en_rise and first_pumped + 1 < len(frames):
+        units_start = mean_between(time, table["units"], frames[first_pumped]["start"],
+                                   frames[first_pumped + 1]["start"])
+        units_final = mean_between(time, table["units"], frames[-2]["start"], frames[-1]["start"])
         if units_final <= 0:
             raise DataError("no unit current on replica A's threshold")
         figures["unit_error_pct"] = abs(units_start / units_final - 1) * 100

@@ -17,7 +17,7 @@ STEP = 78e-12
 
 
 def write_table(path, errors, delays=None, pen_frame=8, first_frame=3, missed=(), unit_start=1.0,
-                clamped=()):
+                clamped=(), kick=0.0):
     """Frames start at first_frame x 20 ns; errors[k] is replica A's edge less B's in frame k."""
     names = ["en", "ra", "rb", "fa", "fb", "tck", "lat", "pen", "clamp", "vctrl", "code", "units", "ramp"]
     signals = {name: Signal() for name in names}
@@ -57,7 +57,14 @@ def write_table(path, errors, delays=None, pen_frame=8, first_frame=3, missed=()
     stop = (first_frame + len(errors)) * FRAME + 5e-9
     pen_time = (first_frame + pen_frame) * FRAME - 1e-9
     signals["units"].points = [(0.0, 0.0), (EN_RISE, 0.0), (EN_RISE + 50e-9, unit_start * 0.5),
-                               (pen_time + 12e-9, unit_start * 0.5), (pen_time + 50e-9, 0.5), (stop, 0.5)]
+                               (pen_time + 22e-9, unit_start * 0.5), (pen_time + 60e-9, 0.5)]
+    # kickback after the pump starts: up by kick for 5 ns after replica B's release, down as much after
+    for k in range(pen_frame + 3, len(errors)):
+        start = (first_frame + k) * FRAME
+        signals["units"].points += [(start + 10e-9, 0.5), (start + 10e-9 + EDGE, 0.5 + kick),
+                                    (start + 15e-9, 0.5 + kick), (start + 15e-9 + EDGE, 0.5 - kick),
+                                    (start + 20e-9 - EDGE, 0.5 - kick), (start + 20e-9, 0.5)]
+    signals["units"].points.append((stop, 0.5))
     signals["vctrl"].points = [(0.0, 1.0)]
 
     times = sorted({t for signal in signals.values() for t, _ in signal.points if t <= stop} | {stop})
@@ -182,6 +189,12 @@ def test_unit_current_short_of_final_at_pump_start(tmp_path):
     errors = geometric(-6e-9, 0.4, 60)
     result = figures(tmp_path, errors, codes=False, unit_start=0.95)
     assert result["unit_error_pct"] == pytest.approx(5, abs=0.1)
+
+
+def test_kickback_within_a_frame_is_not_a_unit_error(tmp_path):
+    errors = geometric(-6e-9, 0.4, 60)
+    result = figures(tmp_path, errors, codes=False, kick=0.02)
+    assert result["unit_error_pct"] == pytest.approx(0, abs=0.05)
 
 
 def test_no_lock_fails(tmp_path):

@@ -685,7 +685,7 @@ C {devices/lab_pin.sym} 940 600 0 0 {name=l139 sig_type=std_logic lab=dng}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l140 sig_type=std_logic lab=vss}
 T {min switch} 920 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=Mcds
-W=1.3
+W=1.0
 L=0.6
 nf=1
 mult=1
@@ -703,6 +703,25 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l142 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l143 sig_type=std_logic lab=ds}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l144 sig_type=std_logic lab=vdd}
 T {gate capacitor, about 5 fF, evens the dn tail with the up tail; a gate tracks Mu across corners where a MIM capacitor does not} 1160 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 600 0 0 {name=Mdh
+W=0.42
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 630 0 0 {name=l249 sig_type=std_logic lab=ds}
+C {devices/lab_pin.sym} 1460 570 0 0 {name=l250 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l251 sig_type=std_logic lab=pwr}
+C {devices/lab_pin.sym} 1460 600 0 0 {name=l252 sig_type=std_logic lab=vdd}
+T {holds Md cut off while asleep; a ds left low would take its tail from vctrl at the wake-up} 1400 645 0 0 0.2 0.2 {}
 T {hold capacitor} -60 700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Chold1 model=cap_mim_m3_1 W=19.9 L=19.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l145 sig_type=std_logic lab=vctrl}
@@ -924,7 +943,7 @@ C {devices/lab_pin.sym} 260 1400 0 0 {name=l194 sig_type=std_logic lab=vdd}
 T {clamp current switch} 200 1445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=Mcd
 W=4
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -940,7 +959,7 @@ C {devices/lab_pin.sym} 500 1370 0 0 {name=l195 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 500 1430 0 0 {name=l196 sig_type=std_logic lab=crd}
 C {devices/lab_pin.sym} 460 1400 0 0 {name=l197 sig_type=std_logic lab=clon}
 C {devices/lab_pin.sym} 500 1400 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {drain switch, so the replica's channel keeps its charge when the clamp ends} 440 1445 0 0 0.2 0.2 {}
+T {drain switch, so the replica's channel keeps its charge when the clamp ends; long, as it leaks onto vctrl} 440 1445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=Mcr
 W=16
 L=1

@@ -1,7 +1,7 @@
 fretrace loop static: replica error at lock, from a short run at a fine step
-* the clock generator's outputs are ideal here, so the pump runs from the first frame; a first
-* run at 50 ps locks from vctrl at 0 V through the clamp, and a second run at 25 ps starts
-* from the vctrl it reached and averages replica A less B over its last five frames
+* the clock generator's outputs are ideal sources, so the pump runs from the first frame
+* a first run at 100 ps locks from vctrl at 0 V through the clamp
+* a second run at 25 ps starts from the vctrl reached and averages replica A less B over its last five frames
 
 .param vctrl_start=0
 
@@ -52,8 +52,8 @@ cw_rb rb vss 10f
 .control
 set num_threads=1
 
-* lock through the clamp at twice the step
-tran 50p 400n 0 50p
+* lock through the clamp at the timing bench's step
+tran 100p 600n 0 100p
 let vctrl_end = v(vctrl)[length(v(vctrl)) - 1]
 let half = 0.5 * v(vdd)[0]
 let lock_a = -1
@@ -68,15 +68,15 @@ let lock_error = (lock_a - lock_b) * 1e12
 echo "lock_error_ps = $&lock_error"
 echo "lock_vctrl_v = $&vctrl_end"
 
-* fifteen frames from the vctrl reached
+* twenty frames from the vctrl reached, as the loop removes only a fifth of the error a frame at ss
 alterparam vctrl_start = $&vctrl_end
 reset
-tran 25p 304n 0 25p
+tran 25p 404n 0 25p
 let half = 0.5 * v(vdd)[0]
 let sum = 0
 let settle = 0
-let k = 6
-while k <= 15
+let k = 11
+while k <= 20
   let edge_a = -1
   let edge_b = -1
   meas tran edge_a when v(fa)=$&half rise=$&k
@@ -85,7 +85,7 @@ while k <= 15
     echo "loop_static: no replica edge in frame $&k"
     quit 1
   end
-  if k <= 10
+  if k <= 15
     let settle = settle + (edge_a - edge_b)
   else
     let sum = sum + (edge_a - edge_b)

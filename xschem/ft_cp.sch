@@ -721,7 +721,7 @@ C {devices/lab_pin.sym} 1460 630 0 0 {name=l249 sig_type=std_logic lab=ds}
 C {devices/lab_pin.sym} 1460 570 0 0 {name=l250 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l251 sig_type=std_logic lab=pwr}
 C {devices/lab_pin.sym} 1460 600 0 0 {name=l252 sig_type=std_logic lab=vdd}
-T {holds Md cut off while asleep; a ds left low would take its tail from vctrl at the wake-up} 1400 645 0 0 0.2 0.2 {}
+T {holds Md cut off while asleep, since a ds left low takes the rest of its tail from vctrl at the wake-up} 1400 645 0 0 0.2 0.2 {}
 T {hold capacitor} -60 700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Chold1 model=cap_mim_m3_1 W=19.9 L=19.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l145 sig_type=std_logic lab=vctrl}
@@ -959,7 +959,7 @@ C {devices/lab_pin.sym} 500 1370 0 0 {name=l195 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 500 1430 0 0 {name=l196 sig_type=std_logic lab=crd}
 C {devices/lab_pin.sym} 460 1400 0 0 {name=l197 sig_type=std_logic lab=clon}
 C {devices/lab_pin.sym} 500 1400 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {drain switch, so the replica's channel keeps its charge when the clamp ends; long, as it leaks onto vctrl} 440 1445 0 0 0.2 0.2 {}
+T {drain switch, so the replica's channel keeps its charge when the clamp ends, long to leak little onto vctrl} 440 1445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=Mcr
 W=16
 L=1

@@ -32,4 +32,11 @@ The static error is the pulse-width difference at which the up and dn charges ba
 
 ## Fix
 
-None yet. The timing bench keeps its 100 ps step because halving it roughly doubles its CPU time, and the static error row is read with this caveat. A short bench that starts near lock and runs twenty frames at 25 ps would settle the figure within the CPU budget.
+The static error has its own bench, loop_static (benches/loop_static.sp), which keeps the timing bench's circuit (ft_bias, ft_vsdg at delay code 0, ft_pfd, ft_cp) but drives ra, rb, clr, lat, run, pen and pwr from ideal sources with the clock generator's timing, so the pump runs from the first frame. A first run at the timing bench's 100 ps step starts from vctrl at 0 V and locks through the clamp in 30 frames. A second run at 25 ps starts from the vctrl that the first one reached and runs 20 frames. The figure is the mean of replica A's edge less replica B's over frames 16 to 20, the same quantity as the timing bench's, and settle_shift_ps is that mean less the mean of frames 11 to 15. Twenty frames are needed at ss, where the loop removes only about a fifth of the error in a frame near lock (loop-gain-slow-corner.md), and the first run leaves it about 40 ps from the balance at 25 ps. The timing bench keeps its 100 ps step and its other rows, and still prints its own static error.
+
+| Steps (first run, second run) | static_error_ps | settle_shift_ps | CPU |
+|---|---|---|---|
+| 100 ps, 25 ps | -0.2 ps | 0.0 ps | 202 s |
+| 50 ps, 12.5 ps | +0.7 ps | 0.0 ps | 322 s |
+
+Both runs are at tt on the schematic, the first `signoff sim signoff/fretrace.toml loop_static --corner tt --schematic`, the second the same deck with both tran lines halved, run by ngspice on the netlists that signoff wrote. Halving moves the figure by 0.9 ps, under a tenth of the 39 ps limit. An earlier form of the bench (15 frames, before the change in static-error-dn-tail.md) read 39.9, 40.4 and 41.1 ps with its second run at 50, 25 and 12.5 ps. At ss the last five frames are still 4.0 ps above the five before them, and a run of 30 frames settles 2 ps higher (15.0 ps in frame 30). The bench takes 187 to 219 CPU seconds a corner.

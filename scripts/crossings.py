@@ -31,7 +31,6 @@ BENCHES = {
     "cp": "ft_cp",
     "clkgen": "ft_clkgen",
     "timing": "ft_pfd and the whole loop",
-    "loop_static": "ft_pfd and ft_cp at lock",
 }
 
 BENCH_KEYS = ("deck", "command", "cell", "post", "minutes", "may_fail", "as_printed")

@@ -32,7 +32,7 @@ The static error is the pulse-width difference at which the up and dn charges ba
 
 ## Fix
 
-The static error has its own bench, loop_static (benches/loop_static.sp), which keeps the timing bench's circuit (ft_bias, ft_vsdg at delay code 0, ft_pfd, ft_cp) but drives ra, rb, clr, lat, run, pen and pwr from ideal sources with the clock generator's timing, so the pump runs from the first frame. A first run at the timing bench's 100 ps step starts from vctrl at 0 V and locks through the clamp in 30 frames. A second run at 25 ps starts from the vctrl that the first one reached and runs 20 frames. The figure is the mean of replica A's edge less replica B's over frames 16 to 20, the same quantity as the timing bench's, and settle_shift_ps is that mean less the mean of frames 11 to 15. Twenty frames are needed at ss, where the loop removes only about a fifth of the error in a frame near lock (loop-gain-slow-corner.md), and the first run leaves it about 40 ps from the balance at 25 ps. The timing bench keeps its 100 ps step and its other rows, and still prints its own static error.
+The static error is also read from a short bench, loop_static (benches/loop_static.sp), which keeps the timing bench's circuit (ft_bias, ft_vsdg at delay code 0, ft_pfd, ft_cp) but drives ra, rb, clr, lat, run, pen and pwr from ideal sources with the clock generator's timing, so the pump runs from the first frame. A first run at the timing bench's 100 ps step starts from vctrl at 0 V and locks through the clamp in 30 frames. A second run at 25 ps starts from the vctrl that the first one reached and runs 20 frames. The figure is the mean of replica A's edge less replica B's over frames 16 to 20, and settle_shift_ps is that mean less the mean of frames 11 to 15. Twenty frames are needed at ss, where the loop removes only about a fifth of the error in a frame near lock (loop-gain-slow-corner.md), and the first run leaves it about 40 ps from the balance at 25 ps. The timing bench keeps its 100 ps step and all its rows, static_error among them. loop_static reports through a stretch row (static_error_fine), because the two benches do not read the same value. At tt, after the change in static-error-dn-tail.md, the timing bench rerun at 50 ps settles at -16.4 ps in every frame from 712 ns to the code sweep (-15.7 ps at 100 ps), while loop_static reads -0.2 ps. The same loop_static deck with the followers, the latch and ladder loads and the sequencer's fclk load of the timing bench in place of its fixed bias sources also reads -0.2 ps, so the 16 ps come from the clock generator's outputs, which loop_static replaces by ideal sources. Which of its edges moves the balance was not found.
 
 | Steps (first run, second run) | static_error_ps | settle_shift_ps | CPU |
 |---|---|---|---|

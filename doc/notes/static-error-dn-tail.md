@@ -17,8 +17,10 @@ Mcds is drawn at W=1.0 instead of 1.3 (L=0.6), which takes about 1.5 fF off ds. 
 | tt | +40.4 ps | -0.2 ps | 0.0 ps | -15.7 ps |
 | ss | +41.5 ps, not settled | +12.8 ps | 4.0 ps | -47.0 ps |
 | ff | +41.0 ps | -10.4 ps | -0.8 ps | -24.3 ps |
-| fast_hot_low | | -11.9 ps | 0.2 ps | |
-| ss_passives_low | | -11.9 ps | 0.0 ps | |
+| fast_hot_low | | -11.9 ps | 0.2 ps | -38.3 ps |
+| ss_passives_low | | -11.9 ps | 0.0 ps | -19.0 ps |
+| slow_cold | | +0.7 ps | 0.3 ps | -48.0 ps |
+| ff_passives_high | | +4.4 ps | 0.3 ps | -23.3 ps |
 
 The W=1.0 column is `signoff sim signoff/fretrace.toml loop_static --corner CORNER --schematic` in its final form, and at the crossings the same bench in a copy of the crossing configuration. The last column is the timing bench on the same netlists, which still carries the static_error row. The CI crossing run on main had read 48.8 ps at ss_passives_low from the timing bench.
 

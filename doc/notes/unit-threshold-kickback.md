@@ -22,4 +22,4 @@ scripts/timing_figures.py now compares the mean of vtha less vthb over the first
 | ss | 1.81 % | 0.006 % |
 | ff | 1.53 % | 0.041 % |
 
-Both columns are from the same CI timing runs on main (schematic), read again with the new script (`SIGNOFF_DIR=RUN python3 scripts/timing_figures.py`). With the pump changes of vctrl-wake-step.md and static-error-dn-tail.md the timing bench gives 0.087 % at tt, 0.005 % at ss and 0.067 % at ff (`signoff sim signoff/fretrace.toml timing --corner CORNER --schematic`), and 0.019 %, 0.003 % and 0.014 % at the fast_hot_low, slow_cold and ff_passives_high crossings, where the crossing runs on main had read 2.20 %, 1.46 % and 2.40 % on the old sample. Run again at a 50 ps step at tt, the bench gives 0.087 % as at 100 ps. The swing of the threshold lines within a frame belongs to ft_ctcomp and ft_iref. It is common to the replicas at lock, so the loop takes it up, but its size (about 12 mV on a 0.5 V threshold) was not known before.
+Both columns are from the same CI timing runs on main (schematic), read again with the new script (`SIGNOFF_DIR=RUN python3 scripts/timing_figures.py`). With the pump changes of vctrl-wake-step.md and static-error-dn-tail.md the timing bench gives 0.087 % at tt, 0.005 % at ss and 0.067 % at ff (`signoff sim signoff/fretrace.toml timing --corner CORNER --schematic`), and 0.019 %, 0.003 % and 0.014 % at the fast_hot_low, slow_cold and ff_passives_high crossings, where the crossing runs on main had read 2.20 %, 1.46 % and 2.40 % on the old sample, and 0.047 % at ss_passives_low. Run again at a 50 ps step at tt, the bench gives 0.087 % as at 100 ps. The swing of the threshold lines within a frame belongs to ft_ctcomp and ft_iref. It is common to the replicas at lock, so the loop takes it up, but its size (about 12 mV on a 0.5 V threshold) was not known before.

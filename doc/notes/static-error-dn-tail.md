@@ -24,7 +24,7 @@ Mcds is drawn at W=1.0 instead of 1.3 (L=0.6), which takes about 1.5 fF off ds. 
 
 The W=1.0 column is `signoff sim signoff/fretrace.toml loop_static --corner CORNER --schematic` in its final form, and at the crossings the same bench in a copy of the crossing configuration. The last column is the timing bench on the same netlists, which still carries the static_error row. The CI crossing run on main had read 48.8 ps at ss_passives_low from the timing bench.
 
-The timing bench reads lower than loop_static. At tt it settles at -16.4 ps when run at 50 ps, 16 ps below loop_static, and the difference comes from its clock generator (loop-bench-steps.md). At ss and at the slow_cold crossing (-48.0 ps) its figure is not a settled error. The loop there removes about a ninth of the error in a frame, and the five frames before the code sweep are still on their way in from -151 ps 13 frames earlier. At ff it alternates between -8 and -35 ps from frame to frame at its 100 ps step, and at fast_hot_low it reads -38.3 ps. The row is therefore missed at ss (-47.0 ps) on a figure that measures the approach to lock. If the 16 ps of the clock generator hold at every corner, W=1.0 leaves the settled error between about -28 and -1 ps, and W=1.3 between about +24 and +40 ps. A width near 1.15 would centre the timing bench's settled figures better, but was not run. The same change moves the cp bench's overlap charge (up and dn together for 0.9 ns, vctrl held) from -0.88 to -0.13 fC at tt, from 0.22 to 0.55 fC at ss and from -0.35 to +0.11 fC at ff, although that bench's 1 ns largest step is too coarse for these charges.
+The timing bench reads lower than loop_static. At tt it settles at -16.4 ps when run at 50 ps, 16 ps below loop_static, and the difference comes from its clock generator (loop-bench-steps.md). At ss and at the slow_cold crossing (-48.0 ps) its figure is not a settled error. The loop there removes about a ninth of the error in a frame, and the five frames before the code sweep are still on their way in from -151 ps 13 frames earlier. At ff it alternates between -8 and -35 ps from frame to frame at its 100 ps step, and at fast_hot_low it reads -38.3 ps. The row is therefore missed at ss (-47.0 ps) and at slow_cold on a figure that measures the approach to lock. If the 16 ps of the clock generator hold at every corner, W=1.0 leaves the settled error between about -28 and -1 ps, and W=1.3 between about +24 and +40 ps. A width near 1.15 would centre the timing bench's settled figures better, but was not run. The same change moves the cp bench's overlap charge (up and dn together for 0.9 ns, vctrl held) from -0.88 to -0.13 fC at tt, from 0.22 to 0.55 fC at ss and from -0.35 to +0.11 fC at ff, although that bench's 1 ns largest step is too coarse for these charges.
 
 ## Loop rows
 

@@ -580,27 +580,26 @@ C {devices/lab_pin.sym} 1020 810 0 0 {name=l394 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 980 780 0 0 {name=l395 sig_type=std_logic lab=pwr}
 C {devices/lab_pin.sym} 1020 750 0 0 {name=l396 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=l397 sig_type=std_logic lab=vdd}
-T {follower gate line: one resistor pair and both sinks set the source-gate voltage of both followers} 1600 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 950 0 0 {name=Rf1
-W=0.69
-L=180
-model=res_high_po
+T {follower gate line: one nfet diode and both sinks set the source-gate voltage of both followers} 1600 700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 950 0 0 {name=Mfl
+L=1
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1700 920 0 1 {name=l5005 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1700 980 0 1 {name=l5006 sig_type=std_logic lab=fbias}
-C {devices/lab_pin.sym} 1680 950 0 0 {name=l5007 sig_type=std_logic lab=vss}
-T {0.69 x 180, 84k} 1730 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 950 0 0 {name=Rf2
-W=0.69
-L=180
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1900 920 0 1 {name=l5008 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1900 980 0 1 {name=l5009 sig_type=std_logic lab=fbias}
-C {devices/lab_pin.sym} 1880 950 0 0 {name=l5010 sig_type=std_logic lab=vss}
-T {as Rf1; 20 uA in 42k set 0.84 V, enough current for 1 GHz at ss, -40 C and 0.3 V across the source at ss, 1.62 V} 1930 940 0 0 0.2 0.2 {}
+}
+C {devices/lab_pin.sym} 1820 920 0 1 {name=l5005 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 950 0 0 {name=l5006 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 980 0 1 {name=l5007 sig_type=std_logic lab=fbias}
+C {devices/lab_pin.sym} 1820 950 0 1 {name=l5008 sig_type=std_logic lab=vss}
+T {8/1: 20 uA set about 0.86 V whatever the resistor corner, enough current for 1 GHz at ss, -40 C and 0.3 V across the source at ss, 1.62 V} 1860 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 950 0 0 {name=Rip
 W=0.69
 L=20

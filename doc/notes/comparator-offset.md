@@ -10,7 +10,7 @@ Each follower set its own level shift with its own bias sink and its own 78k res
 
 ## Fix
 
-ft_bias makes one follower gate line from both sinks and a pair of 0.69 x 180 res_high_po, and both followers' current sources (pfet_01v8_lvt 24/0.75) hang on it, so sinks and resistors no longer reach the difference. Each follower keeps 0.8 pF on its end of the line behind 10k. The latch's input pair is 8/0.3, four times the area of the first one, and its regeneration pairs are 6/0.15 and 4/0.15, twice theirs.
+ft_bias makes one follower gate line from both sinks and a pair of 0.69 x 180 res_high_po (now an nfet diode, see latch-cold-passives.md), and both followers' current sources (pfet_01v8_lvt 24/0.75) hang on it, so sinks and resistors no longer reach the difference. Each follower keeps 0.8 pF on its end of the line behind 10k. The latch's input pair is 8/0.3, four times the area of the first one, and its regeneration pairs are 6/0.15 and 4/0.15, twice theirs.
 
 The bench now takes the follower part from two operating points (the probe step that brings the follower outputs together) and bisects the probe within 48 mV of that level in 11 short decisions, so a sample costs about 8 CPU seconds. The follower part and the rest are printed apart. Figures from the schematic, 30 samples, `signoff sim signoff/fretrace.toml offset --corner tt,ss,ff`:
 

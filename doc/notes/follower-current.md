@@ -23,6 +23,6 @@ The followers now sit on one shared gate line. The line's source-gate voltage is
 | ss, 1.62 V, 85 C | | 1.152 GHz |
 | ff, 85 C | 184 uA | |
 
-The followers draw about 0.28 mA together at tt, as the first circuit did, against 160 uA in the power budget.
+The followers draw about 0.28 mA together at tt, as the first circuit did, against 160 uA in the power budget. The resistor pair was later replaced by an nfet diode, which sets about 0.86 V at every corner (latch-cold-passives.md).
 
 A latch without series switches was also tried, with its input pair on the follower outputs (8/0.15 pair, 16/0.15 tail). Its bandwidth was 1.75 GHz at tt and -40 C, but the pair's kickback during the decision reached the reference follower through the ladder tap, and the comparator showed a systematic offset of -14.9 mV at tt with the tap capacitor (-33 mV without). The series switches were kept.

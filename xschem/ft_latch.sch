@@ -261,11 +261,19 @@ C {devices/lab_pin.sym} -320 200 0 0 {name=l57 sig_type=std_logic lab=trackb}
 C {devices/lab_pin.sym} -280 170 0 1 {name=l58 sig_type=std_logic lab=inm}
 C {devices/lab_pin.sym} -280 200 0 1 {name=l59 sig_type=std_logic lab=vdd}
 T {as M33} -240 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 450 0 0 {name=C3 W=1.9 L=1.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 250 0 0 {name=C1 W=1.2 L=1.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} -100 220 0 1 {name=l60 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} -100 280 0 1 {name=l61 sig_type=std_logic lab=vss}
+T {1.2 x 1.2: with C3, holds the sample against the tail kick; more slows the held node below 1 GHz} -70 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 50 250 0 0 {name=C2 W=1.2 L=1.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 50 220 0 1 {name=l62 sig_type=std_logic lab=gm}
+C {devices/lab_pin.sym} 50 280 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {as C1} 80 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 450 0 0 {name=C3 W=1.5 L=1.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 420 0 1 {name=l64 sig_type=std_logic lab=clke}
 C {devices/lab_pin.sym} -100 480 0 1 {name=l65 sig_type=std_logic lab=gp}
-T {1.9 x 1.9: holds the sample against the tail kick and lifts it about 0.4 V as the tail turns on, for speed at ss, -40 C and 0.63 V} -70 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 50 450 0 0 {name=C4 W=1.9 L=1.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {1.5 x 1.5: the held inputs rise about 0.3 V by the time the tail turns on (0.2 V with 1.2 x 1.2), for speed at ss, -40 C down to 0.62 V; a larger lift lowers the input pair gain and raises the offset} -70 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 50 450 0 0 {name=C4 W=1.5 L=1.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 50 420 0 1 {name=l66 sig_type=std_logic lab=clke}
 C {devices/lab_pin.sym} 50 480 0 1 {name=l67 sig_type=std_logic lab=gm}
 T {as C3} 80 440 0 0 0.2 0.2 {}

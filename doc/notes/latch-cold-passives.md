@@ -66,6 +66,6 @@ The larger follower current at ff moved the balance of the sampler kick that the
 
 Halving the largest step, at ss on the decks that `signoff sim` writes and with its start-up file: decide gives 0.534 ns at 100 ps and 0.513 ns at 50 ps (3.0 CPU seconds at 100 ps). decide_window, which takes a 50 ps step, gives 0.117 ns, and 0.113 ns at 25 ps (1.1 CPU seconds).
 
-The whole-macro capture at tt (`signoff sim signoff/fretrace.toml sine --corner tt`, schematic) reports transition code 141 for a crest at 140.5 (crest_error_lsb 0.5) in 12.7 CPU minutes.
+The whole-macro capture at tt (`signoff sim signoff/fretrace.toml sine --corner tt`, schematic) reports transition code 141 for a crest at 140.5 (crest_error_lsb 0.5) in 12.7 CPU minutes. At ss and ff (`--corner ss,ff`) it reports 141 and 140, 0.5 LSB each, with the loop 54 ps and 32 ps from lock, in 26.9 CPU minutes for the two.
 
 The rest of ft_bias is unchanged. At tt the cp bench gives the same imax, clamp and ceiling currents before and after (67.97, 45.54 and 40.88 uA), and vsdg_units without mismatch the same 3.917 mV step.

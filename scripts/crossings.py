@@ -25,6 +25,7 @@ CORNERS = [
 # the shortest bench that exercises each block
 BENCHES = {
     "decide": "ft_bias, ft_pfe, ft_latch",
+    "decide_window": "ft_latch at the ends of its input window",
     "ladder": "ft_ladder, ft_fe_bit",
     "ctcomp": "ft_ramp, ft_ctcomp",
     "vsdg_units": "ft_idac, ft_iref",

@@ -126,14 +126,14 @@ foreach {name rel ramp gate cascode} $ramps {
 add [mim 14 14] {T vss M vss} [expr {$column * $pitch}]
 end_row
 
-add [pfet 8 1] [mos vdd vdd vdd vdd] 0
+add [pfet 16 2] [mos vdd vdd vdd vdd] 0
 set column 1
 foreach {name rel ramp gate cascode} $ramps {
-    add [pfet 8 1] [mos src$name $gate vdd vdd] [expr {$column * $pitch}]
+    add [pfet 16 2] [mos src$name $gate vdd vdd] [expr {$column * $pitch}]
     add [pfet 8 0.5] [mos $ramp $cascode src$name vdd]
     incr column
 }
-add [pfet 8 1] [mos vdd vdd vdd vdd] [expr {$column * $pitch}]
+add [pfet 16 2] [mos vdd vdd vdd vdd] [expr {$column * $pitch}]
 end_row
 
 set column 1
@@ -163,10 +163,10 @@ end_row
 
 set column 1
 foreach {name out} {m tck a fa b fb} {
-    add [nfet 6 0.5] [mos dio$name vcn fp$name vss] [expr {$column * $pitch}]
-    add [pfet 2 0.25] [mos dio$name dio$name vdd vdd]
-    add [pfet 2 0.25] [mos o$name dio$name vdd vdd]
-    add [nfet 6 0.5] [mos o$name vcn fm$name vss]
+    add [nfet 3 0.5] [mos dio$name vcn fp$name vss] [expr {$column * $pitch}]
+    add [pfet 4 0.5] [mos dio$name dio$name vdd vdd]
+    add [pfet 4 0.5] [mos o$name dio$name vdd vdd]
+    add [nfet 3 0.5] [mos o$name vcn fm$name vss]
     add [nfet 0.5 0.15] [mos o$name pwrb vss vss]
     add [nfet 1 0.15] [mos clps$name ob$name o$name vss]
     add [pfet 0.84 0.5] [mos ob$name o$name vdd vdd] "" 1

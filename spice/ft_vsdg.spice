@@ -20,25 +20,25 @@ Xcompb vdd vss pwrb rampb vthb vbp vbn vcn fb ft_ctcomp
 
 * wire estimates, each net's capacitance in the drawn block's extraction lumped to vss;
 * the layout is compared with a copy of this cell without them
-Cwrm rampm vss 42f
-Cwra rampa vss 42f
-Cwrb rampb vss 41f
-Cwrd rampd vss 29f
+Cwrm rampm vss 44f
+Cwra rampa vss 44f
+Cwrb rampb vss 43f
+Cwrd rampd vss 31f
 Cwth vth vss 62f
 Cwtha vtha vss 84f
 Cwthb vthb vss 47f
 Cwra_ ra vss 10f
 Cwrb_ rb vss 9f
-Cwgr vgr vss 20f
-Cwcr vcr vss 20f
+Cwgr vgr vss 26f
+Cwcr vcr vss 21f
 Cwbu vbu vss 620f
 Cwbc vbc vss 105f
 Cwbp vbp vss 96f
 Cwbn vbn vss 46f
-Cwcn vcn vss 26f
+Cwcn vcn vss 24f
 Cwcp vcp vss 12f
 Cwpwr pwr vss 123f
-Cwpwrb pwrb vss 23f
+Cwpwrb pwrb vss 22f
 Cwtck tck vss 4f
 Cwfa fa vss 4f
 Cwfb fb vss 4f

@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mcp
-W=6
+W=3
 L=0.5
 nf=1
 mult=1
@@ -94,9 +94,9 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=dio}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l23 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {folding cascode, holds the pair drains near 0.2 V} 980 45 0 0 0.2 0.2 {}
+T {folding cascode, narrow so that the pair drains sit near 0.15 V and the pair stays saturated at 0.08 V, ff and 85 C} 980 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mcm
-W=6
+W=3
 L=0.5
 nf=1
 mult=1
@@ -109,8 +109,8 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l27 sig_type=std_logic lab=fm}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=Mld
-W=2
-L=0.25
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -121,10 +121,10 @@ C {devices/lab_pin.sym} 1420 30 0 0 {name=l29 sig_type=std_logic lab=dio}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=dio}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {short load mirror for a fast pole} 1380 45 0 0 0.2 0.2 {}
+T {load mirror, 4 times the area of 2/0.25 at the same W/L, since its offset was the largest in the replicas} 1380 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=Mlo
-W=2
-L=0.25
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -31,21 +31,21 @@ signoff/vsdg.toml (kind analog) holds the block with the threshold line row (ben
 
 | Item | Figure |
 |---|---|
-| Area | 3.19e5 um2 (signoff, ft_vsdg.area_um2) |
+| Area | 3.22e5 um2 (signoff, ft_vsdg.area_um2) |
 | Extracted devices | 587: 458 pfet_01v8, 6 pfet_01v8_lvt, 112 nfet_01v8, 5 res_high_po_1p41, 6 cap_mim_m3_1 |
 | Shorted dummies in the netlist | 87 (LVS drops them, the simulation keeps them) |
 | Parallel units | not merged, each unit is its own device |
-| Wiring capacitance | 1282 capacitors, 6.39 pF in all |
+| Wiring capacitance | 1282 capacitors, 6.44 pF in all |
 
 | Net | Wiring capacitance |
 |---|---|
-| rampm, rampa, rampb, rampd | 41.9, 42.1, 41.1, 28.9 fF |
-| vth, vtha, vthb | 61.6, 83.8, 47.1 fF |
+| rampm, rampa, rampb, rampd | 43.6, 43.8, 42.9, 30.6 fF |
+| vth, vtha, vthb | 61.5, 83.7, 46.9 fF |
 | group nodes g0 to g6 | 4.3 to 20.3 fF |
 | unit drain nodes s3, s6 | 128, 296 fF |
 | vbc | 104.5 fF |
-| comparator o (m, a, b) | 11.0, 11.0, 11.0 fF |
-| comparator ob (m, a, b) | 8.6, 8.6, 7.0 fF |
+| comparator o (m, a, b) | 9.9, 9.9, 9.9 fF |
+| comparator ob (m, a, b) | 8.1, 8.1, 6.5 fF |
 | vbu | 620 fF |
 
 | Threshold line, extracted | tt | ss | ff |
@@ -66,5 +66,7 @@ The timing bench at tt on the extracted netlist (`signoff sim signoff/fretrace.t
 | INL, endpoint fit | 1.5 LSB or less | 0.89 LSB | 1.04 LSB |
 | t0 | 1 to 4 ns | 4.21 ns (not met) | 3.36 ns |
 | Code 127 | before the 14.5 ns reset | 14.04 ns | 13.21 ns |
+
+These runs predate the 16 by 2 um ramp sources and the resized load mirror and folding cascodes of the comparators. With them the schematic gives t0 of 3.42 ns, a span of 9.958 ns and an INL of 1.04 LSB at tt (`signoff sim signoff/fretrace.toml timing --corner tt`), and the extracted run was not repeated.
 
 The code 64 disturbance of replica A and the first-frame error in benches/vsdg_settle.sp come from the switch drives reaching the shared unit biases, and the slower t0 from the drawn comparator (see the notes on the threshold and on the drawn comparators).

@@ -2,22 +2,40 @@
 
 ## Symptom
 
-With mismatch on, the main span from code 0 to 127, taken where replica A less replica B is one period, is off by 2 to 3% one sigma, and by up to 14% in 30 samples (benches/vsdg_span.sp on the schematics of the cells, 30 samples at each corner). The plan gives main against replica 0.5% of the 2% that delay_span allows. Without mismatch the same bench gives +0.05% at tt.
-
-| Corner | Mean of the error's size | One sigma | Largest of 30 |
-|---|---|---|---|
-| tt | 2.8% | 2.2% | 11.4% |
-| ss | 2.3% | 1.6% | 6.5% |
-| ff | 3.2% | 2.7% | 14.0% |
+With mismatch on, the main span from code 0 to 127, taken where replica A less replica B is one period, missed the 2% of vsdg_span_match in a third of the samples. In 30 samples at tt, 10 were over 2% and the largest was 5.34%, with an rms error of 2.50% (`signoff sim signoff/fretrace.toml vsdg_span --corner tt --samples 30`, schematic). The plan gives main against replica 0.5% of the 2% that delay_span allows. Without mismatch the same bench gives +0.05% at tt.
 
 The unit line alone matches well. Its endpoint INL over the same codes is at most 0.65, 0.79 and 0.59 LSB at tt, ss and ff in 30 samples (benches/vsdg_units.sp), and replica A's 128 units equal the main array's 127 plus one to 0.01% without mismatch.
 
 ## Cause
 
-The span error is the main comparator's delay less replica A's at code 127, less the main delay less replica B's at code 0. Across the 30 samples at tt these two differences scatter by 299 and 238 ps one sigma, that is 3 to 4% of a period. At the 50 to 60 mV/ns of the ramps that is an offset of about 10 mV one sigma between two comparators, several times what the input pair alone would give. The ramp sources (8 by 1 um each) add an estimated 1% between two ramps, about 125 ps at code 127. A trial with the comparator's load mirror (Mld and Mlo) four times larger in area, at 8 by 1 um, cut the code 0 difference to 161 ps and the code 127 one to 251 ps, but left the span error at 2.9% one sigma, so the spread is not in one device. The rest of the comparator and the ramp sources were not tried apart.
+The span error is the main comparator's delay less replica A's at code 127, less the main delay less replica B's at code 0, over A less B. A constant offset of the main comparator cancels, while an offset of A or B, or a slope error of any ramp, does not. One millivolt of offset in A or B moves the span by about 0.2%, because the thresholds of A and B are 0.5 V apart.
+
+The kit models mismatch as a threshold shift of sigma A/sqrt(WL) in each device (A is 3.36 mV um for nfet_01v8, 5.86 for pfet_01v8 and 10.9 for pfet_01v8_lvt) and 2.1%/sqrt(WL) in res_high_po. The spread was split by device group. Each group run is benches/vsdg_span.sp as signoff writes it at tt, with a copy of the kit's FET and resistor model files in which the mismatch term of each device is multiplied by an instance parameter, so that mismatch is on in one group only (30 seeds a group, schematic). The copy and the script that drove it were kept outside the project. The signed error has the following sigma.
+
+| Devices with mismatch | Sigma of the span error |
+|---|---|
+| ramp sources, cascodes and reset switches | 2.46% |
+| comparator input pairs | 1.52% |
+| the rest of the comparators | 2.16% |
+| unit arrays, threshold loads and base sources | 0.90% |
+| ft_bias, ft_cp and the bench | 0.17% |
+
+The same copy gave the sensitivity of the span error to a 2 mV shift in one device at a time, without other mismatch. The ramp source Msrc (8 by 1 um, 2.07 mV sigma) moves the error by 0.52, 0.90 and 0.24% per mV in the main, A and B ramps, which is 1.1, 1.9 and 0.5% at one sigma. At 31 uA its gm/Id is 5.5 per volt, so a millivolt is 0.55% of ramp current. In the comparators the load mirror Mld and Mlo (2 by 0.25 um, 8.3 mV sigma) led with 1.1 to 1.9% each in A and B, because its gm (130 uS at 19 uA) is 0.61 of a pair device's (213 uS at 16 uA), so each mirror device adds 5.1 mV of input offset. The input pair (24 by 0.35 um lvt, 3.8 mV sigma) gave 0.4 to 1.1% a device, and the folding sinks (28 by 1 um) 0.34 to 0.42%. The sense inverter, clamp and buffers each gave under 0.2%. The 10 mV one sigma between two comparators that the first analysis found is therefore the load mirror and the input pair together, and the ramp sources add about as much again.
+
+## Attempts
+
+1. The load mirror at 8 by 1 um, four times the area of each device at the time of that trial, left the span error at 2.9% one sigma at tt. It was not kept, because the ramp sources were not changed with it.
+2. The ramp sources are now 16 by 2 um, and the V-to-I converter's diode Mg1 in ft_cp with them, so that the ramps stay 1:1 copies. The load mirror is 4 by 0.5 um, four times the area at the same W/L, which keeps its pole and adds 60 ps to t0 at tt (a 4 by 1 um mirror cut its offset to 1.4 mV but added 0.22 ns to t0). The folding cascodes went from 6 to 3 um for the comparator spread (see the note on the low thresholds), which does not change the match. In the same 30 samples at tt, the error fell to 4.22% at worst and 1.83% rms, still with 10 of 30 over 2% (`signoff sim signoff/fretrace.toml vsdg_span --corner tt,ss,ff --samples 30`, schematic).
+
+| Corner | Largest of 30 | Over 2% | Rms error |
+|---|---|---|---|
+| tt, before | 5.34% | 10 | 2.50% |
+| tt | 4.22% | 10 | 1.83% |
+| ss | 5.47% | 12 | 2.12% |
+| ff | 3.81% | 9 | 1.92% |
 
 ## Fix
 
-Not fixed. The rows vsdg_span_match (2%) and vsdg_span_match_aim (0.5%, stretch) stay unmet. The comparators and the ramp sources need more area, or replica B a trim against replica A.
+Not fixed. The rows vsdg_span_match (2%) and vsdg_span_match_aim (0.5%, stretch) stay unmet, with the second attempt's figures above. Area alone cannot reach 2% in every sample, because the error needs about 0.65% one sigma for that, and each remaining part costs the ramp bias or t0. The ramp source spread falls only as the square root of its area while the gate load on vgr grows with it, and its gm/Id cannot fall, since the source has 0.06 V above its saturation voltage at tt. A larger input pair loads the ramp and slows the comparator (48 by 0.35 um added 0.15 ns to t0 at tt, and 24 by 0.7 um 0.28 ns, in the nominal span bench), and t0 is 3.46 ns at ss against 4 ns. The unit arrays, loads and bases hold 0.9% one sigma by themselves. Main against replica within the budget needs the replica comparators to cancel their offset, or a trim of replica A against the main array.
 
-The bench takes one run of 55 ns with both ramps released together, code 0 in the first frame and code 127 in the second after 16 ns of settling. The 60 runs at three corners took 823 s of CPU together with the unit line's (`signoff sim signoff/fretrace.toml vsdg_units vsdg_span --corner tt,ss,ff -j 1`). Its largest step is its 100 ps print step, and halving it at tt without mismatch moved the error from +0.049% to -0.054%, a tenth of a percent against the 2% limit.
+The bench takes one run of 55 ns with both ramps released together, code 0 in the first frame and code 127 in the second after 16 ns of settling. Its 90 runs at three corners took 549 s of CPU (9 min 9 s), 6.1 s a run. Its largest step is its 100 ps print step, and halving it at tt without mismatch moved the error from +0.049% to -0.054%, a tenth of a percent against the 2% limit (the bench itself is unchanged).

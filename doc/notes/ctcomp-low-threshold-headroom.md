@@ -22,6 +22,6 @@ Mcp and Mcm are now 3 by 0.5 um. The higher gate-source voltage of the narrower 
 | ss_passives_low | 11.5 ps | 4.7 ps | 1.623 ns |
 | ff_passives_high | 38.8 ps | 12.6 ps | 1.171 ns |
 
-The corners come from `signoff sim signoff/fretrace.toml ctcomp --corner tt,ss,ff`, and the crossings from the same crossing configuration as above, all on the schematic. The three corners took CPU_CT s of CPU. The delay is 0.1 to 0.2 ns longer at tt and ff and within 0.08 ns at the slow corners, which set t0. The timing bench gives t0 of 3.42 ns at tt and 3.46 ns at ss (`signoff sim signoff/fretrace.toml timing --corner tt,ss`, schematic with the wire estimates).
+The corners come from `signoff sim signoff/fretrace.toml ctcomp --corner tt,ss,ff`, and the crossings from the same crossing configuration as above, all on the schematic. The three corners took 348 s of CPU. The delay is 0.1 to 0.2 ns longer at tt and ff and within 0.08 ns at the slow corners, which set t0. The timing bench gives t0 of 3.42 ns at tt and 3.46 ns at ss (`signoff sim signoff/fretrace.toml timing --corner tt,ss`, schematic with the wire estimates).
 
 The bench itself is unchanged, and its step was checked in the note on the comparator bench.

@@ -24,8 +24,11 @@ The same copy gave the sensitivity of the span error to a 2 mV shift in one devi
 
 ## Attempts
 
-1. The load mirror at 8 by 1 um, four times the area of each device at the time of that trial, left the span error at 2.9% one sigma at tt. It was not kept, because the ramp sources were not changed with it.
-2. The ramp sources are now 16 by 2 um, and the V-to-I converter's diode Mg1 in ft_cp with them, so that the ramps stay 1:1 copies. The load mirror is 4 by 0.5 um, four times the area at the same W/L, which keeps its pole and adds 60 ps to t0 at tt (a 4 by 1 um mirror cut its offset to 1.4 mV but added 0.22 ns to t0). The folding cascodes went from 6 to 3 um for the comparator spread (see the note on the low thresholds), which does not change the match. In the same 30 samples at tt, the error fell to 4.22% at worst and 1.83% rms, still with 10 of 30 over 2% (`signoff sim signoff/fretrace.toml vsdg_span --corner tt,ss,ff --samples 30`, schematic).
+1. The load mirror at 8 by 1 um, 16 times the area of 2 by 0.25 um, left the span error at 2.9% one sigma at tt. It left the ramp sources, the largest part, as they were, and it was not kept.
+2. The ramp sources are now 16 by 2 um, and the V-to-I converter's diode Mg1 in ft_cp with them, so that the ramps stay 1:1 copies. The load mirror is 4 by 0.5 um, four times the area at the same W/L, which keeps its pole. In the same copy of the bench without mismatch it added 60 ps to the code 0 delay at tt, where a 4 by 1 um mirror would have cut its input offset to 1.4 mV a device for 0.22 ns. The folding cascodes went from 6 to 3 um for the comparator spread (see the note on the low thresholds), which does not change the match. The error fell to 4.22% at worst and 1.83% rms at tt, still with 10 of 30 samples over 2% (`signoff sim signoff/fretrace.toml vsdg_span --corner tt,ss,ff --samples 30`, schematic). This design is kept.
+3. On top of the second attempt, the input pair at 48 by 0.35 um and the ramp sources and Mg1 at 24 by 3 um, with the netlists edited by hand, gave 3.30% at worst, 6 of 30 over 2% and 1.41% rms at tt (`signoff sim signoff/fretrace.toml vsdg_span --corner tt --samples 30`, schematic). The code 0 delay grew by 0.16 ns on average, the ramp bias node would carry 2.3 times the gate load of the second attempt, and the layout and the loop were not tried with it, so it was not kept.
+
+The second attempt gives the following in 30 samples at each corner, against the design before it at tt.
 
 | Corner | Largest of 30 | Over 2% | Rms error |
 |---|---|---|---|
@@ -36,6 +39,6 @@ The same copy gave the sensitivity of the span error to a 2 mV shift in one devi
 
 ## Fix
 
-Not fixed. The rows vsdg_span_match (2%) and vsdg_span_match_aim (0.5%, stretch) stay unmet, with the second attempt's figures above. Area alone cannot reach 2% in every sample, because the error needs about 0.65% one sigma for that, and each remaining part costs the ramp bias or t0. The ramp source spread falls only as the square root of its area while the gate load on vgr grows with it, and its gm/Id cannot fall, since the source has 0.06 V above its saturation voltage at tt. A larger input pair loads the ramp and slows the comparator (48 by 0.35 um added 0.15 ns to t0 at tt, and 24 by 0.7 um 0.28 ns, in the nominal span bench), and t0 is 3.46 ns at ss against 4 ns. The unit arrays, loads and bases hold 0.9% one sigma by themselves. Main against replica within the budget needs the replica comparators to cancel their offset, or a trim of replica A against the main array.
+Not fixed after three attempts. The rows vsdg_span_match (2%) and vsdg_span_match_aim (0.5%, stretch) stay unmet, with the second attempt's figures above as the design's. Area alone cannot reach 2% in every sample, because the error needs about 0.65% one sigma for that, and each remaining part costs the ramp bias or t0. The ramp source spread falls only as the square root of its area while the gate load on vgr grows with it, and its gm/Id cannot fall, since the source has 0.06 V above its saturation voltage at tt in the span bench. A larger input pair loads the ramp and slows the comparator (48 by 0.35 um added 0.15 ns to the code 0 delay at tt, and 24 by 0.7 um 0.28 ns, in the copy of the span bench without mismatch), while t0 is 3.46 ns at ss against 4 ns. The unit arrays, loads and bases hold 0.9% one sigma by themselves. Main against replica within the budget needs the replica comparators to cancel their offset, or a trim of replica A against the main array.
 
 The bench takes one run of 55 ns with both ramps released together, code 0 in the first frame and code 127 in the second after 16 ns of settling. Its 90 runs at three corners took 549 s of CPU (9 min 9 s), 6.1 s a run. Its largest step is its 100 ps print step, and halving it at tt without mismatch moved the error from +0.049% to -0.054%, a tenth of a percent against the 2% limit (the bench itself is unchanged).

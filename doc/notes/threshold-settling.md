@@ -21,3 +21,5 @@ The cascodes, switches and dumps of all groups now sit in two rows beside the th
 Figures from benches/vsdg_settle.sp (`signoff sim signoff/fretrace.toml vsdg_settle`, with `--schematic` for the schematic), codes 0 to 112 in steps of 16 and 127. The bench holds vctrl at a guess near lock, so its settled INL is read at a step of 60 to 79 ps, not at lock. The run took 220 s of CPU for the three corners on the extracted netlist and 68 s on the schematic. Its largest step is its 100 ps print step, and halving it at tt on the extracted netlist gave a first-frame error of 1.354 LSB against 1.362 LSB, in 87 s of CPU.
 
 A group that is switched off is dumped to ground, so a group switched on must first charge its node g from 0 V with its own current. A dump node held near the threshold would remove that swing. The timing bench reads each code in the frame right after the one that latches it, while the sequencer discards that frame after a change of delay code (the design review, finding 19).
+
+With the larger ramp sources and load mirror of the span match, the schematic with its wire estimates gives a first-frame error of 0.47, 0.60 and 0.20 LSB at tt, ss and ff (0.53, 0.73 and 0.12 LSB before the change), and a settled INL of 0.88, 0.54 and 0.88 LSB (0.93, 0.35 and 1.35 LSB before), from `signoff sim signoff/fretrace.toml vsdg_settle --corner tt,ss,ff` in 105 s of CPU. The extracted netlist was not run again.

@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=dio}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l23 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {folding cascode, narrow so that the pair drains sit near 0.15 V and the pair stays saturated at 0.08 V, ff and 85 C} 980 45 0 0 0.2 0.2 {}
+T {folding cascode, narrow to hold the pair drains near 0.16 V for headroom at 0.08 V, ff and 85 C} 980 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mcm
 W=3
 L=0.5

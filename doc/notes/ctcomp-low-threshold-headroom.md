@@ -10,7 +10,7 @@ The folding cascodes Mcp and Mcm (6 by 0.5 um) held the pair drains fp and fm at
 
 ## Fix
 
-Mcp and Mcm are now 3 by 0.5 um. The higher gate-source voltage of the narrower cascodes lowers the pair drains, and the folding sinks still have margin at the slow crossings. The same change came together with the larger load mirror and ramp sources of the span match (see the note on the span mismatch), so the figures below are for all three.
+Mcp and Mcm are now 3 by 0.5 um. The higher gate-source voltage of the narrower cascodes lowers the pair drains to 0.160 V at fast_hot_low, so that a pair device at 0.08 V has 0.136 V across it against 0.144 V, near saturation, and 0.23 V at 0.2 V. The folding sinks keep 0.04 V above their saturation voltage there, and the spread at the slow crossings fell as well. The same change came together with the larger load mirror and ramp sources of the span match (see the note on the span mismatch), so the figures below are for all three.
 
 | Corner or crossing | Spread before | Spread now | Delay now |
 |---|---|---|---|

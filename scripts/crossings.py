@@ -113,10 +113,18 @@ def main(argv=None):
             "judged at every crossing, so a miss is a finding and not a sign-off verdict.", "",
             "| Crossing | Corner |", "|---|---|"]
     text += [f"| {corner['name']} | {corner['about']} |" for corner in CORNERS]
-    text += ["", f"Run on {datetime.date.today().isoformat()}.", ""]
+    text.append("")
+    # a run of some benches keeps the other benches' sections of the last document
+    kept = {}
+    if args.bench and (ROOT / args.out).exists():
+        for part in (ROOT / args.out).read_text().split("\n## ")[1:]:
+            kept[part.split("\n", 1)[0].strip()] = "## " + part.rstrip("\n") + "\n"
     for name, command, code, printed in sections:
-        text += [f"## {name}", "", f"Block: {BENCHES.get(name, 'see the bench')}. Command: `{command}` "
-                 f"(exit {code}).", "", "```"] + printed + ["```", ""]
+        kept[name] = "\n".join([f"## {name}", "", f"Block: {BENCHES.get(name, 'see the bench')}. Command: "
+                                f"`{command}` (exit {code}), run on {datetime.date.today().isoformat()}.", "",
+                                "```"] + printed + ["```", ""])
+    for name in [name for name in BENCHES if name in kept] + [name for name in kept if name not in BENCHES]:
+        text += [kept[name]]
     (ROOT / args.out).write_text("\n".join(text))
     return 0
 

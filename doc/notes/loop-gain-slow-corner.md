@@ -19,3 +19,38 @@ The pump explains a factor of 1.5 between ss and ff, the converter a factor of 2
 ## Fix
 
 None in this change. A uniform change (hold capacitor, pump current) cannot help, since the spread from ss to ff is 3.9 times and the row allows 3. Headroom for the stack at ss is the cause, and it must be found in ft_ramp and ft_cp together, for example wider cascodes (Mg2 and each ramp cascode) so that gx falls, which moves the ramp's matching, span and t0 rows as well. A pump current taken from the converter's own output would make the gain follow gm rather than gm/I. At half the lock current (21.5, 23.4 and 16 uA) the table above gives about 0.41 at tt, 0.23 at ss and 0.41 at ff, but it changes the pump, the clamp and the static balance at every corner and was not tried.
+
+## Attempts on the cascode bias
+
+With the ramp sources at 16 by 2 um (see the note on the span mismatch) the timing bench gives a loop gain of 0.047 at ss and 0.547 at ff on main (`signoff sim signoff/fretrace.toml timing --corner ss` and `--corner ff`, schematic). The 0.33 at tt and 0.69 at the ss_passives_low crossing below are the figures of that note, not rerun.
+
+The same deck at ss, run in ngspice from the run.sp that signoff wrote with vgr, vcr, gx and vs added to the saves, shows the converter well past the lock current. Near lock (850 ns) vctrl is 0.845 V, vs is 0.077 V, vgr 0.156 V, gx 1.461 V and vcr 0.128 V, so Mg1 has 0.16 V from source to drain. From vs and the 2.8 kOhm of Rv and Mvs at ss, the converter carries about 27 uA, while the ramps lock at about 23.4 uA. In triode a source's current follows its drain voltage, and the ramp sources, whose drains sit at other voltages under their cascodes, carry less than Mg1 at the same vgr.
+
+A dc sweep of one converter stack (Mv, Rv, Mvs, Mg1 and Mg2 as in ft_cp, one ramp source and cascode as in ft_ramp with its output at 0.3 V, vcr from a source) gives the gm/I of the ramp current below. The sweep was a plain ngspice deck with the corner headers that signoff writes, kept outside the project.
+
+| vcr at ss | gm/I at 20 uA | at 23.4 uA | at 27 uA | at 28 uA | Converter range |
+|---|---|---|---|---|---|
+| 0.11 V (Mr and Rr) | 7.7 /V | 6.4 /V | not read | 2.9 /V | 33.1 uA |
+| 0.055 V (attempt 2) | not read | 6.7 /V | 5.1 /V | 4.4 /V | 36.3 uA |
+| 0 V (attempt 1) | not read | 6.8 /V | 5.4 /V | 4.9 /V | 38.6 uA |
+
+At tt and ff the gm/I at lock is 7.5 and 8.9 /V for every vcr from 0 to 0.4 V, and a ramp output at 0.8 V carries over 99.9% of the current at 0.3 V. Even a vcr below vss, from an ideal bias, gives no more than 5.2 /V at 28 uA at ss. The ss corner leaves no room for the cascode, because Mg1 needs about 1.41 V from source to gate at 23 uA and -40 C, which leaves vgr near 0.21 V for Mv and its degeneration.
+
+1. The cascode gates tied to vss through a minimum nfet (Mr, gate on vdd) in place of Mr and Rr. The timing bench gave 0.440, 0.170 and 0.671 at tt, ss and ff (`signoff sim signoff/fretrace.toml timing --corner tt,ss,ff -j 3`, schematic). The gain at ff rose over 0.6, although the dc gm/I at ff does not move with vcr, and delay_inl at ff went to 1.67 LSB. static_error at ss stayed at -39.9 ps (-39.8 ps on main). Not kept.
+2. A wide-swing bias, a pfet_01v8 1 by 2 um with its gate on vcr (for Mg1) under a diode-connected pfet_01v8 0.5 by 0.5 um (for Mg2), fed by 10 uA from the dn mirror (nfet_01v8 0.5 by 0.5 um on nb). It sets vcr near 0.055 V at ss, 0.125 V at tt and 0.23 V at ff in the dc stack. The timing bench gave 0.188 at ss and 0.655 at ff, with delay_inl at ff at 1.61 LSB and static_error at ss at -37.9 ps (`signoff sim signoff/fretrace.toml timing --corner ss,ff -j 2`, schematic). The cp bench gave a converter range of 37.6 uA, a clamp current of 31.0 uA and a ceiling current of 33.9 uA at ss, and a pump gain of 0.43, 0.33 and 0.54 at tt, ss and ff (`signoff sim signoff/fretrace.toml cp --corner tt,ss,ff -j 2`, schematic), against 32.6, 28.6 and 30.4 uA and 0.48, 0.31 and 0.60 on main. Not kept.
+
+The first attempt brought the ss_passives_low crossing from 0.69 to 0.561 (`signoff sim CONFIG timing --corner ss_passives_low`, with CONFIG written by crossings.configuration(['timing', 'cp']) of scripts/crossings.py, schematic). The second was not run there. Main itself gives 0.547 at ff and delay_inl of 1.36 LSB there (`signoff sim signoff/fretrace.toml timing --corner ff`, schematic), so both attempts raise the gain and the INL at ff. The dc gm/I at ff does not change with vcr, and the cp bench's gm/I at 20 uA even fell at ff (8.5 to 7.6 /V in the second attempt), so the rise is not a dc effect. The likely path is the reset and release of each ramp coupling into vcr and vgr, which the dc stack does not contain, but it was not traced.
+
+| Corner | Main | Attempt 1 (vcr at vss) | Attempt 2 (wide-swing bias) |
+|---|---|---|---|
+| tt | 0.33 | 0.440 | not run |
+| ss | 0.047 | 0.170 | 0.188 |
+| ff | 0.547 | 0.671 | 0.655 |
+| ss_passives_low | 0.69 | 0.561 | not run |
+
+Each timing run took 9.5 to 10.6 CPU minutes a corner, and each cp run about 1.2 CPU minutes a corner.
+
+## Status
+
+Not fixed. The schematic stays as on main, and loop_gain stays missed at ss (0.047) and at the ss_passives_low crossing (0.69). A lower vcr raises the converter's range and the gain at ss, but with the present pfet_01v8 cascodes it cannot take vcr below vss, and it costs the ff corner through the ramp transients. The next step is more headroom for the stack at ss, either lvt cascodes (Mg2 and each Mcas, with a bias that follows their threshold, which changes ft_vsdg's layout) or wider cascodes, and a check of the ramp transients on vgr and vcr at ff with each.
+

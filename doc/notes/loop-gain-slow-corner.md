@@ -39,18 +39,20 @@ At tt and ff the gm/I at lock is 7.5 and 8.9 /V for every vcr from 0 to 0.4 V, a
 1. The cascode gates tied to vss through a minimum nfet (Mr, gate on vdd) in place of Mr and Rr. The timing bench gave 0.440, 0.170 and 0.671 at tt, ss and ff (`signoff sim signoff/fretrace.toml timing --corner tt,ss,ff -j 3`, schematic). The gain at ff rose over 0.6, although the dc gm/I at ff does not move with vcr, and delay_inl at ff went to 1.67 LSB. static_error at ss stayed at -39.9 ps (-39.8 ps on main). Not kept.
 2. A wide-swing bias, a pfet_01v8 1 by 2 um with its gate on vcr (for Mg1) under a diode-connected pfet_01v8 0.5 by 0.5 um (for Mg2), fed by 10 uA from the dn mirror (nfet_01v8 0.5 by 0.5 um on nb). It sets vcr near 0.055 V at ss, 0.125 V at tt and 0.23 V at ff in the dc stack. The timing bench gave 0.188 at ss and 0.655 at ff, with delay_inl at ff at 1.61 LSB and static_error at ss at -37.9 ps (`signoff sim signoff/fretrace.toml timing --corner ss,ff -j 2`, schematic). The cp bench gave a converter range of 37.6 uA, a clamp current of 31.0 uA and a ceiling current of 33.9 uA at ss, and a pump gain of 0.43, 0.33 and 0.54 at tt, ss and ff (`signoff sim signoff/fretrace.toml cp --corner tt,ss,ff -j 2`, schematic), against 32.6, 28.6 and 30.4 uA and 0.48, 0.31 and 0.60 on main. Not kept.
 
+3. Mr and Rr as on main with Rr at 0.69 by 8.4 um (about 4 kOhm, vcr near 0.025 V). The timing bench gave 0.195 at ss and 0.540 at ff, with delay_inl at ff at 1.55 LSB and static_error at ss at -39.9 ps (`signoff sim signoff/fretrace.toml timing --corner ss,ff -j 2`, schematic). The crossing, tt and the other benches were not run. Not kept, because delay_inl at ff went over 1.5 LSB.
+
 The first attempt brought the ss_passives_low crossing from 0.69 to 0.561 (`signoff sim CONFIG timing --corner ss_passives_low`, with CONFIG written by crossings.configuration(['timing', 'cp']) of scripts/crossings.py, schematic). The second was not run there. Main itself gives 0.547 at ff and delay_inl of 1.36 LSB there (`signoff sim signoff/fretrace.toml timing --corner ff`, schematic), so both attempts raise the gain and the INL at ff. The dc gm/I at ff does not change with vcr, and the cp bench's gm/I at 20 uA even fell at ff (8.5 to 7.6 /V in the second attempt), so the rise is not a dc effect. The likely path is the reset and release of each ramp coupling into vcr and vgr, which the dc stack does not contain, but it was not traced.
 
-| Corner | Main | Attempt 1 (vcr at vss) | Attempt 2 (wide-swing bias) |
-|---|---|---|---|
-| tt | 0.33 | 0.440 | not run |
-| ss | 0.047 | 0.170 | 0.188 |
-| ff | 0.547 | 0.671 | 0.655 |
-| ss_passives_low | 0.69 | 0.561 | not run |
+| Corner | Main | Attempt 1 (vcr at vss) | Attempt 2 (wide-swing bias) | Attempt 3 (Rr at 8.4 um) |
+|---|---|---|---|---|
+| tt | 0.33 | 0.440 | not run | not run |
+| ss | 0.047 | 0.170 | 0.188 | 0.195 |
+| ff | 0.547 | 0.671 | 0.655 | 0.540 |
+| ss_passives_low | 0.69 | 0.561 | not run | not run |
 
-Each timing run took 9.5 to 10.6 CPU minutes a corner, and each cp run about 1.2 CPU minutes a corner.
+Each timing run took 8.9 to 10.6 CPU minutes a corner, and each cp run about 1.2 CPU minutes a corner.
 
 ## Status
 
-Not fixed. The schematic stays as on main, and loop_gain stays missed at ss (0.047) and at the ss_passives_low crossing (0.69). A lower vcr raises the converter's range and the gain at ss, but with the present pfet_01v8 cascodes it cannot take vcr below vss, and it costs the ff corner through the ramp transients. The next step is more headroom for the stack at ss, either lvt cascodes (Mg2 and each Mcas, with a bias that follows their threshold, which changes ft_vsdg's layout) or wider cascodes, and a check of the ramp transients on vgr and vcr at ff with each.
+Not fixed after three attempts. The schematic stays as on main, and loop_gain stays missed at ss (0.047) and at the ss_passives_low crossing (0.69). A lower vcr raises the converter's range and the gain at ss, but with the present pfet_01v8 cascodes it cannot take vcr below vss, and it costs the ff corner through the ramp transients. The next step is more headroom for the stack at ss, either lvt cascodes (Mg2 and each Mcas, with a bias that follows their threshold, which changes ft_vsdg's layout) or wider cascodes, and a check of the ramp transients on vgr and vcr at ff with each.
 

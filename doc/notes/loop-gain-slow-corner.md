@@ -41,7 +41,7 @@ At tt and ff the gm/I at lock is 7.5 and 8.9 /V for every vcr from 0 to 0.4 V, a
 
 3. Mr and Rr as on main with Rr at 0.69 by 8.4 um (about 4 kOhm, vcr near 0.025 V). The timing bench gave 0.195 at ss and 0.540 at ff, with delay_inl at ff at 1.55 LSB and static_error at ss at -39.9 ps (`signoff sim signoff/fretrace.toml timing --corner ss,ff -j 2`, schematic). The crossing, tt and the other benches were not run. Not kept, because delay_inl at ff went over 1.5 LSB.
 
-The first attempt brought the ss_passives_low crossing from 0.69 to 0.561 (`signoff sim CONFIG timing --corner ss_passives_low`, with CONFIG written by crossings.configuration(['timing', 'cp']) of scripts/crossings.py, schematic). The second was not run there. Main itself gives 0.547 at ff and delay_inl of 1.36 LSB there (`signoff sim signoff/fretrace.toml timing --corner ff`, schematic), so both attempts raise the gain and the INL at ff. The dc gm/I at ff does not change with vcr, and the cp bench's gm/I at 20 uA even fell at ff (8.5 to 7.6 /V in the second attempt), so the rise is not a dc effect. The likely path is the reset and release of each ramp coupling into vcr and vgr, which the dc stack does not contain, but it was not traced.
+The first attempt brought the ss_passives_low crossing from 0.69 to 0.561 (`signoff sim CONFIG timing --corner ss_passives_low`, with CONFIG written by crossings.configuration(['timing', 'cp']) of scripts/crossings.py, schematic). The second and third were not run there. Main itself gives 0.547 at ff and delay_inl of 1.36 LSB there (`signoff sim signoff/fretrace.toml timing --corner ff`, schematic), so the first two attempts raise the gain at ff, and all three the INL there. The dc gm/I at ff does not change with vcr, and the cp bench's gm/I at 20 uA even fell at ff (8.5 to 7.6 /V in the second attempt), so the rise is not a dc effect. The likely path is the reset and release of each ramp coupling into vcr and vgr, which the dc stack does not contain, but it was not traced.
 
 | Corner | Main | Attempt 1 (vcr at vss) | Attempt 2 (wide-swing bias) | Attempt 3 (Rr at 8.4 um) |
 |---|---|---|---|---|

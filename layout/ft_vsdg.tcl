@@ -126,14 +126,14 @@ foreach {name rel ramp gate cascode} $ramps {
 add [mim 14 14] {T vss M vss} [expr {$column * $pitch}]
 end_row
 
-add [pfet 16 2] [mos vdd vdd vdd vdd] 0
+add [pfet 8 1] [mos vdd vdd vdd vdd] 0
 set column 1
 foreach {name rel ramp gate cascode} $ramps {
-    add [pfet 16 2] [mos src$name $gate vdd vdd] [expr {$column * $pitch}]
+    add [pfet 8 1] [mos src$name $gate vdd vdd] [expr {$column * $pitch}]
     add [pfet 8 0.5] [mos $ramp $cascode src$name vdd]
     incr column
 }
-add [pfet 16 2] [mos vdd vdd vdd vdd] [expr {$column * $pitch}]
+add [pfet 8 1] [mos vdd vdd vdd vdd] [expr {$column * $pitch}]
 end_row
 
 set column 1

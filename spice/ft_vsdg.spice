@@ -20,16 +20,16 @@ Xcompb vdd vss pwrb rampb vthb vbp vbn vcn fb ft_ctcomp
 
 * wire estimates, each net's capacitance in the drawn block's extraction lumped to vss;
 * the layout is compared with a copy of this cell without them
-Cwrm rampm vss 44f
-Cwra rampa vss 44f
-Cwrb rampb vss 43f
-Cwrd rampd vss 31f
+Cwrm rampm vss 42f
+Cwra rampa vss 42f
+Cwrb rampb vss 41f
+Cwrd rampd vss 29f
 Cwth vth vss 62f
 Cwtha vtha vss 84f
 Cwthb vthb vss 47f
 Cwra_ ra vss 10f
 Cwrb_ rb vss 9f
-Cwgr vgr vss 26f
+Cwgr vgr vss 20f
 Cwcr vcr vss 21f
 Cwbu vbu vss 620f
 Cwbc vbc vss 105f

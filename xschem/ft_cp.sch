@@ -781,8 +781,8 @@ C {devices/lab_pin.sym} 460 1000 0 0 {name=l158 sig_type=std_logic lab=pwr}
 C {devices/lab_pin.sym} 500 1000 0 0 {name=l159 sig_type=std_logic lab=vss}
 T {power switch, 0.2 kOhm} 440 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1000 0 0 {name=Mg1
-W=16
-L=2
+W=8
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

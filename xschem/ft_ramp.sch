@@ -11,8 +11,8 @@ C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=vcr}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=rel}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=ramp}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Msrc
-W=16
-L=2
+W=8
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vgr}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {copy of the V-to-I output, 1:1, long for 1% current match between ramps} -20 45 0 0 0.2 0.2 {}
+T {copy of the V-to-I output, 1:1} -20 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Mcas
 W=8
 L=0.5

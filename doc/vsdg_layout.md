@@ -31,7 +31,7 @@ signoff/vsdg.toml (kind analog) holds the block with the threshold line row (ben
 
 | Item | Figure |
 |---|---|
-| Area | 3.22e5 um2 (signoff, ft_vsdg.area_um2) |
+| Area | 3.18e5 um2 (signoff, ft_vsdg.area_um2) |
 | Extracted devices | 587: 458 pfet_01v8, 6 pfet_01v8_lvt, 112 nfet_01v8, 5 res_high_po_1p41, 6 cap_mim_m3_1 |
 | Shorted dummies in the netlist | 87 (LVS drops them, the simulation keeps them) |
 | Parallel units | not merged, each unit is its own device |
@@ -67,6 +67,6 @@ The timing bench at tt on the extracted netlist (`signoff sim signoff/fretrace.t
 | t0 | 1 to 4 ns | 4.21 ns (not met) | 3.36 ns |
 | Code 127 | before the 14.5 ns reset | 14.04 ns | 13.21 ns |
 
-These runs predate the 16 by 2 um ramp sources and the resized load mirror and folding cascodes of the comparators. With them the schematic gives t0 of 3.42 ns, a span of 9.958 ns and an INL of 1.04 LSB at tt (`signoff sim signoff/fretrace.toml timing --corner tt`). The extracted netlist at tt, run through a copy of signoff/fretrace.toml that names the layout of ft_vsdg, gives every figure this time: t0 of 4.24 ns (not met), a span of 9.962 ns, an INL of 1.49 LSB against 1.5, a first-frame error of 2.06 LSB, lock in 0.577 us with no reversal, and a loop gain of 0.34, in 955 s of CPU. Only tt was run.
+These runs predate the resized load mirror and folding cascodes of the comparators. With them, and with 16 by 2 um ramp sources that were later returned to 8 by 1 um, the schematic gave t0 of 3.42 ns, a span of 9.958 ns and an INL of 1.04 LSB at tt (`signoff sim signoff/fretrace.toml timing --corner tt`). The extracted netlist at tt, run through a copy of signoff/fretrace.toml that names the layout of ft_vsdg, gives every figure this time: t0 of 4.24 ns (not met), a span of 9.962 ns, an INL of 1.49 LSB against 1.5, a first-frame error of 2.06 LSB, lock in 0.577 us with no reversal, and a loop gain of 0.34, in 955 s of CPU. Only tt was run.
 
 The code 64 disturbance of replica A and the first-frame error in benches/vsdg_settle.sp come from the switch drives reaching the shared unit biases, and the slower t0 from the drawn comparator (see the notes on the threshold and on the drawn comparators).

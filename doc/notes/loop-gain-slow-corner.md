@@ -56,3 +56,5 @@ Each timing run took 8.9 to 10.6 CPU minutes a corner, and each cp run about 1.2
 
 Not fixed after three attempts. The schematic stays as on main, and loop_gain stays missed at ss (0.047) and at the ss_passives_low crossing (0.69). A lower vcr raises the converter's range and the gain at ss, but with the present pfet_01v8 cascodes it cannot take vcr below vss, and it costs the ff corner through the ramp transients. The next step is more headroom for the stack at ss, either lvt cascodes (Mg2 and each Mcas, with a bias that follows their threshold, which changes ft_vsdg's layout) or wider cascodes, and a check of the ramp transients on vgr and vcr at ff with each.
 
+
+The ramp sources are back at 8 by 1 um, with Mg1 (see the note on the span mismatch), so the three attempts above were made on a converter stack one step harder at ss than the one now built.

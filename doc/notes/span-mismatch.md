@@ -25,7 +25,7 @@ The same copy gave the sensitivity of the span error to a 2 mV shift in one devi
 ## Attempts
 
 1. The load mirror at 8 by 1 um, 16 times the area of 2 by 0.25 um, left the span error at 2.9% one sigma at tt. It left the ramp sources, the largest part, as they were, and it was not kept.
-2. The ramp sources are now 16 by 2 um, and the V-to-I converter's diode Mg1 in ft_cp with them, so that the ramps stay 1:1 copies. The load mirror is 4 by 0.5 um, four times the area at the same W/L, which keeps its pole. In the same copy of the bench without mismatch it added 60 ps to the code 0 delay at tt, where a 4 by 1 um mirror would have cut its input offset to 1.4 mV a device for 0.22 ns. The folding cascodes went from 6 to 3 um for the comparator spread (see the note on the low thresholds), which does not change the match. The error fell to 4.22% at worst and 1.83% rms at tt, still with 10 of 30 samples over 2% (`signoff sim signoff/fretrace.toml vsdg_span --corner tt,ss,ff --samples 30`, schematic). This design is kept. The larger sources load the ramp bias vgr with about 0.7 pF of gate, and at the ss_passives_low crossing the timing bench's loop gain rose from 0.51 to 0.69, over the 0.6 of loop_gain, while the comparator changes alone gave 0.53 (`signoff sim build/crossings/crossings.toml timing --corner ss_passives_low` with the crossing configuration of scripts/crossings.py, schematic). The lock stayed monotonic there, in 0.526 us, with t0 of 3.78 ns. At the corners the loop gain is 0.33, 0.052 and 0.51 at tt, ss and ff, and t0 is 3.42, 3.46 and 3.36 ns (`signoff sim signoff/fretrace.toml timing --corner tt,ss,ff`). At ss the loop gain was 0.11 before the change, also under 0.2.
+2. The ramp sources are now 16 by 2 um, and the V-to-I converter's diode Mg1 in ft_cp with them, so that the ramps stay 1:1 copies. The load mirror is 4 by 0.5 um, four times the area at the same W/L, which keeps its pole. In the same copy of the bench without mismatch it added 60 ps to the code 0 delay at tt, where a 4 by 1 um mirror would have cut its input offset to 1.4 mV a device for 0.22 ns. The folding cascodes went from 6 to 3 um for the comparator spread (see the note on the low thresholds), which does not change the match. The error fell to 4.22% at worst and 1.83% rms at tt, still with 10 of 30 samples over 2% (`signoff sim signoff/fretrace.toml vsdg_span --corner tt,ss,ff --samples 30`, schematic). This design is kept. The larger sources load the ramp bias vgr with about 0.7 pF of gate, and at the ss_passives_low crossing the timing bench's loop gain rose from 0.51 to 0.69, over the 0.6 of loop_gain, while the comparator changes alone gave 0.53 (`signoff sim build/crossings/crossings.toml timing --corner ss_passives_low` with the crossing configuration of scripts/crossings.py, schematic). The lock stayed monotonic there, in 0.526 us, with t0 of 3.78 ns. At the corners the loop gain is 0.33, 0.052 and 0.51 at tt, ss and ff, and t0 is 3.42, 3.46 and 3.36 ns (`signoff sim signoff/fretrace.toml timing --corner tt,ss,ff`). At ss the loop gain was 0.11 before the change, also under 0.2. The ramp sources and Mg1 were then returned to 8 by 1 um, and only the comparator changes were kept: with the cp bench's ramp copies at 16 by 2 um as well, clamp_current at ss fell to 27.5 uA against its 28 uA, pump_gain at ff rose to 0.62 against 0.6, and the loop gain at ss was 0.047 (`signoff sim signoff/fretrace.toml cp --corner tt,ss,ff` and `timing --corner ss`, schematic), for a span error that still missed 2%. The span error with the comparator changes alone is read from the CI run in the README.
 3. On top of the second attempt, the input pair at 48 by 0.35 um and the ramp sources and Mg1 at 24 by 3 um, with the netlists edited by hand, gave 3.30% at worst, 6 of 30 over 2% and 1.41% rms at tt (`signoff sim signoff/fretrace.toml vsdg_span --corner tt --samples 30`, schematic). The code 0 delay grew by 0.16 ns on average, the ramp bias node would carry 2.3 times the gate load of the second attempt, and the layout and the loop were not tried with it, so it was not kept.
 
 The second attempt gives the following in 30 samples at each corner, against the design before it at tt.

@@ -2,7 +2,7 @@
 
 Fretrace is an equivalent-time waveform monitor for SKY130, built as a hard macro for serial-link and optical-transceiver chips. It digitizes one probed node (0 to 0.5 V) in steps of 78.125 ps and 0.78 mV, locked to a 100 MHz reference clock, so that a chip can capture its own ground bounce, termination common mode and regulator outputs.
 
-A StrongARM latch compares the probe with a reference from an 8-bit R-2R ladder. The instant of each comparison is placed by a variable-step delay generator: a cascoded current charges a MIM capacitor from a clock edge, and a continuous-time comparator fires when the ramp crosses a threshold of n unit currents. Two replica ramps share the ramp current, one against 128 units and one against none started a period later, and a delay-locked loop sets the current so that they fire together. Start and comparator delays then cancel, and each step is 1/128 of the clock period whatever the corner. One comparison is made every second clock edge (a 20 ns frame). The sequencer sweeps the reference at each delay code and reports the code at which the comparator bit falls.
+A StrongARM latch compares the probe with a reference from an 8-bit R-2R ladder, each through a source follower. The instant of each comparison is placed by a variable-step delay generator: a cascoded current charges a MIM capacitor from a clock edge, and a continuous-time comparator fires when the ramp crosses a threshold of n unit currents on a resistor. Two replica ramps share the ramp current, one against 128 units and one against none started a period later, and a delay-locked loop sets the current so that they fire together. Start and comparator delays then cancel, and each step is 1/128 of the clock period whatever the corner. One comparison is made every second clock edge (a 20 ns frame). The sequencer sweeps the reference at each delay code and reports the code at which the comparator bit falls.
 
 ```
  probe ──► pfe ─────────┐
@@ -16,39 +16,108 @@ A StrongARM latch compares the probe with a reference from an 8-bit R-2R ladder.
 
 ## Status
 
-The macro runs as transistors at the typical corner, from the schematics, with the sequencer in Icarus through d_cosim, and meets its main row there: the loop locks from above in 0.77 us with no reversal, and the typical capture reports code 140 for a crest at 140.5 LSB. The slow and fast corners are not closed. Each figure below names the bench that made it. All are from the schematic, with estimated wire capacitance and no layout drawn, from the `signoff run` that CI makes (.ci/run) at tt unless the row says otherwise.
+The whole macro runs as transistors from the schematics at tt, ss and ff, with the sequencer in Icarus through d_cosim. The sine capture reports code 141 for a crest at 140.5 LSB at every corner, a capture restarted by en in the middle of a sweep reports the same (doc/restart-capture.md), and the loop locks from above with no reversal. ft_vsdg is drawn in Magic and clean in DRC, LVS and extraction (signoff/vsdg.toml), but the macro's benches still simulate its schematic, with wire capacitance estimated from that extraction, because the drawn comparators add about 0.3 ns to t0. The loop gain and the replica's static error miss their rows at ss, where the V-to-I converter runs short of headroom, and the loop starting from half its lock value reverses once there. The delay INL misses 1.5 LSB at ff (1.82 LSB), and the replica span misses 2% in part of the mismatch samples. The real-number model is not built. Each of these, and every part not built yet, stands in signoff/pending with its figures and attempts, so the current verdict is SIGNOFF OPEN.
 
-| Row | Limit | Figure at tt | Bench |
-|---|---|---|---|
-| acquire_tt, transition code against the sine's crest | 2 LSB or less | 0.5 LSB (7.5 at ss and 5.5 at ff, not met) | sine |
-| delay_span, code 0 to 127 | 9.72 to 10.12 ns | 9.874 ns (9.961 ns at ss, none at ff) | timing |
-| delay_inl, endpoint fit | 1.5 LSB or less (ss, ff) | 0.76 LSB at tt, 2.31 LSB at ss, none at ff (not met) | timing |
-| lock_time from en | 1.5 us or less | 0.716 us (0.776 us at ss; at ff it settles 0.39 ns from lock, not met) | timing |
-| lock_monotonic | no reversal | none (none at ss) | timing |
-| ladder_dnl, 30 mismatch samples | 0.9 LSB or less | 0.54 LSB | ladder |
-| probe_bandwidth, probe at 0.5 V | 1 GHz or more (ss, -40 and 85 C) | 0.914 GHz at ss and -40 C (not met), 1.207 GHz at ss and 85 C | probe_bw |
-| comparator_offset, one sigma of 30 samples | reported | 28.4 mV | offset |
-| comparator_noise, estimate from .noise | reported | 1.17 mV rms | noise |
-| active_power | 2.0 mW or less | not measured, the bench did not finish in 60 minutes | power |
-| sleep_current | 2 uA or less (ff, 85 C) | not measured, the bench did not finish in 60 minutes | power |
-| model_agreement | 2 LSB or less | the model is not built yet | none |
-| sequencer bench, reset test | no failure, no unknown output | 0 and 0 | sequencer, sequencer_reset (Icarus) |
-| sequencer flow | no violation, no negative slack | 0 violations, worst slack 1.02 ns slow and 0.15 ns fast | sequencer_flow (OpenROAD) |
+| Block | Schematic | Corners closed | Drawn | Extracted in the macro's rows |
+|---|---|---|---|---|
+| front end (ft_bias, ft_pfe, ft_latch, ft_ladder) | yes | yes, and at the crossings of doc/crossings.md | no | no |
+| delay generator (ft_vsdg and its cells) | yes | span match, and INL at ff, not met | yes, DRC and LVS clean | no |
+| loop (ft_pfd, ft_cp, ft_clkgen) | yes | loop gain, static error and one clamp start at ss not met | no | no |
+| sequencer | SystemVerilog | synthesised and routed by the stock OpenROAD flow, no violation | routed | gate-level netlist in the power bench |
+| real-number model | no | | | |
 
-signoff/pending lists what is not met, with the reason, and the parts not built yet: the real-number model, the delay generator's layout and its analog configuration, the planted faults and the corner crossings. doc/datasheet.md gives the operation and the full table, doc/design_review.rst the review findings with the runs that cover them, and doc/notes/ one note per design failure met on the way.
+## Results
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN: every row that is not met yet, and every part that is not built yet, stands in signoff/pending with its reason and its current figure, and CI prints that list.
+Every figure below is from the clean-clone .ci/run of 2026-12-21 (`signoff run signoff/fretrace.toml`), on the schematic, at the corners that each row names: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Mismatch rows give the worst, or the one sigma, of 30 samples at tt. Stretch rows are printed and gate nothing. The last column is the CPU time of the bench's run at tt, ss and ff in minutes, as scripts/cpu_watch.py printed it in the same run (the sum of the samples for a mismatch bench, and only the corners that a bench's rows name). A bench's rows share its run. These CPU times were taken with eight runs at a time on this machine's eight logical cores, which inflates them: the sine alone took 10.1 CPU minutes with three runs side by side. The whole run took 36 minutes and 242 CPU minutes, over the 180 that CI allows (signoff/pending, cpu_budget).
+
+| Row | Limit | tt | ss | ff | View | Bench | CPU min |
+|---|---|---|---|---|---|---|---|
+| acquire_tt | at most 2 LSB | 0.500 |  |  | schematic | sine | 17.7/16.8/16.4 |
+| acquire | at most 2 LSB | 0.500 | 0.500 | 0.500 | schematic | sine | 17.7/16.8/16.4 |
+| delay_span | 9.7216 to 10.1184 ns | 9.87 | 9.90 | 9.92 | schematic | timing | 11.7/11.2/12.0 |
+| delay_inl | at most 1.5 LSB |  | 0.742 | 1.82 | schematic | timing | 11.7/11.2/12.0 |
+| delay_inl_1lsb (stretch) | at most 1.0 LSB |  | 0.742 | 1.82 | schematic | timing | 11.7/11.2/12.0 |
+| lock_time | at most 1.5 us | 0.576 | 0.586 | 0.576 | schematic | timing | 11.7/11.2/12.0 |
+| lock_monotonic | at most 0  | 0 | 0 | 0 | schematic | timing | 11.7/11.2/12.0 |
+| relock_time (stretch) | at most 0.3 us |  |  | 0.396 | schematic | power | 11.4 (tt), 12.9 (ff) |
+| ladder_dnl | at most 0.9 LSB | 0.666 worst of 30 |  |  | schematic | ladder | 7.5 |
+| probe_bandwidth | at least 1.0 GHz |  | 1.19 (temp=-40), 1.09 (temp=85) |  | schematic | probe_bw | under 0.1 |
+| comparator_offset (stretch) | reported mV | 7.45 one sigma of 30 |  |  | schematic | offset | 6.8 |
+| comparator_noise (stretch) | reported uV | 863 | 684 | 1006 | schematic | noise | 0.1/0.1/0.1 |
+| active_power | at most 2.0 mW | 1.83 |  |  | schematic | power | 11.4 (tt), 12.9 (ff) |
+| sleep_current | at most 2.0 uA |  |  | 0.105 | schematic | power | 11.4 (tt), 12.9 (ff) |
+| model_agreement | at most 2 LSB | not built |  |  |  | model |  |
+| sequencer_bench | at most 0  | 0 |  |  | RTL, Icarus | sequencer |  |
+| sequencer_reset | at most 0  | 0 |  |  | RTL, Icarus | sequencer_reset |  |
+| sequencer_route | at most 0  | 0 |  |  | routed, OpenROAD | sequencer_flow |  |
+| sequencer_slack_slow | at least 0 ns | 1.02 |  |  | routed, OpenROAD | sequencer_flow |  |
+| sequencer_slack_fast | at least 0 ns | 0.151 |  |  | routed, OpenROAD | sequencer_flow |  |
+| decision_margin | at least 0 ns | 1.01 | 0.534 | 1.11 | schematic | decide | 0.1/0.1/0.1 |
+| decision_window | at least 0 ns | 0.877 | 0.117 | 0.909 | schematic | decide_window | 0.0/0.0/0.0 |
+| latch_input_low | at least 0.62 V | 0.854 | 0.861 | 0.855 | schematic | decide | 0.1/0.1/0.1 |
+| latch_input_high | at most 1.42 V | 1.31 | 1.33 | 1.31 | schematic | decide | 0.1/0.1/0.1 |
+| ladder_step_settling | at most 0.5 LSB | 0.0045 | 0.018 | 0.00045 | schematic | ladder_step | 0.1/0.1/0.1 |
+| decision_after_reversal | at most 0  | 0 | 0 | 0 | schematic | history | 0.2/0.2/0.2 |
+| dc_probe_error | at most 0.5 LSB | 0.172 | 0.141 | 0.297 | schematic | dc_probe | 2.0/2.0/1.8 |
+| restart_decision | at most 0  | 0 | 0 | 0 | schematic | restart | 0.6/0.6/0.6 |
+| front_end_sleep | at most 0.35 uA | 0.00036 | 0.00017 | 0.015 | schematic | fe_sleep | 0.0/0.0/0.0 |
+| loop_gain | 0.2 to 0.6  | 0.377 | 0.157 | 0.588 | schematic | timing | 11.7/11.2/12.0 |
+| delay_t0 | 1 to 4 ns | 3.42 | 3.47 | 3.36 | schematic | timing | 11.7/11.2/12.0 |
+| unit_start | at most 1 % | 0.039 | 0.024 | 0.082 | schematic | timing | 11.7/11.2/12.0 |
+| static_error | -39 to 39 ps | -17.6 | -39.7 | 12.7 | schematic | timing | 11.7/11.2/12.0 |
+| static_error_fine (stretch) | -39 to 39 ps | -1.80 | 17.3 | -11.0 | schematic | loop_static | 4.8/4.7/4.6 |
+| sweep_shift (stretch) | reported ps | 24.7 | 37.3 | 65.5 | schematic | timing | 11.7/11.2/12.0 |
+| code_settling (stretch) | reported LSB | 0.472 | 0.207 | 0.500 | schematic | timing | 11.7/11.2/12.0 |
+| clamp_lock_zero | at most 1.5 us | 0.596 | 0.606 | 0.576 | schematic | loop_clamp | 9.8/9.5/10.6 |
+| clamp_monotonic_zero | at most 0  | 0 | 0 | 0 | schematic | loop_clamp | 9.8/9.5/10.6 |
+| clamp_lock_half | at most 1.5 us | 0.596 | 0.606 | 0.556 | schematic | loop_clamp | 9.8/9.5/10.6 |
+| clamp_monotonic_half | at most 0  | 0 | 1 | 0 | schematic | loop_clamp | 9.8/9.5/10.6 |
+| clock_hold_relock | at most 1.5 us | 0.291 | 0.221 | 0.251 | schematic | loop_hold | 7.8/7.5/8.5 |
+| clock_hold_monotonic | at most 0  | 0 | 0 | 0 | schematic | loop_hold | 7.8/7.5/8.5 |
+| ctcomp_spread | at most 65 ps | 17.5 | 11.6 | 11.7 | schematic | ctcomp | 2.2/3.0/3.0 |
+| converter_range | at least 28 uA | 68.0 | 32.4 | 108 | schematic | cp | 1.2/1.1/1.3 |
+| clamp_current | at least 28 uA | 44.9 | 28.2 | 50.4 | schematic | cp | 1.2/1.1/1.3 |
+| ceiling_current | at least 28 uA | 42.2 | 30.1 | 41.5 | schematic | cp | 1.2/1.1/1.3 |
+| pump_gain | 0.2 to 0.6  | 0.469 | 0.277 | 0.564 | schematic | cp | 1.2/1.1/1.3 |
+| vctrl_hold | -1 to 1 mV | -0.070 | -0.025 | -0.211 | schematic | cp | 1.2/1.1/1.3 |
+| loop_sleep | at most 0.35 uA | 0.030 | 0.039 | 0.032 | schematic | loop_sleep | 0.2/0.2/0.2 |
+| clkgen_runts | at most 0  | 0 | 0 | 0 | schematic | clkgen | 0.9/0.9/0.9 |
+| clkgen_asleep | at most 0  | 0 | 0 | 0 | schematic | clkgen | 0.9/0.9/0.9 |
+| clkgen_release | at least 5 ns | 9.93 | 9.86 | 9.94 | schematic | clkgen | 0.9/0.9/0.9 |
+| start_skew | -20 to 20 ps | -1.18 | 1.19 | 0.346 | schematic | clkgen | 0.9/0.9/0.9 |
+| done_sleeps | at most 0.18 V | 0.00071 | 0.00054 | 0.00087 | schematic | done | 0.8/0.7/0.7 |
+| vsdg_sleep | at most 250 nA | 0.475 | 0.325 | 15.3 | schematic | vsdg_sleep | 0.1/0.1/0.1 |
+| vsdg_line_inl | at most 1.5 LSB | 0.852 worst of 30 |  |  | schematic | vsdg_units | 7.4 |
+| vsdg_span_match | at most 2 % | 4.90 worst of 30 |  |  | schematic | vsdg_span | 4.0 |
+| vsdg_span_match_aim (stretch) | at most 0.5 % | 4.90 worst of 30 |  |  | schematic | vsdg_span | 4.0 |
+| vsdg_first_frame (stretch) | at most 0.1 LSB | 0.373 | 0.516 | 0.242 | schematic | vsdg_settle | 0.7/0.8/0.8 |
+
+Outside CI, the records below add the crossings of the specification's ranges (doc/crossings.md), a capture restarted by en at tt, ss and ff (doc/restart-capture.md, 0.5 LSB at each) and ten mismatch samples of the timing bench (doc/timing-mismatch.md). doc/datasheet.md gives the operation, timing and the main figures, doc/design_review.rst the review findings with the rows that cover them, doc/vsdg_layout.md the delay generator's layout, and doc/notes/ one note for each design failure met on the way, with its cause and fix.
+
+## Sign-off
+
+The project is judged by `signoff`, the sign-off tool that this project needs on the machine (read `signoff help`). `signoff run signoff/fretrace.toml` runs every row of the specification, which the project includes unchanged as signoff/fretrace.limits.toml, and the project's own rows at tt, ss and ff; `signoff run signoff/vsdg.toml` checks the drawn delay generator (DRC in Magic and KLayout, LVS in netgen, the extraction and a row on the extracted netlist). Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built yet, stand in signoff/pending with their figures and attempts, and CI prints that list first.
 
 ## Getting started
 
-The machine needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the `signoff` command, which is the project's sign-off tool. On a fresh machine two commands do the whole set-up and run:
+The machine needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Magic, netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and `signoff`. On a fresh machine two commands do the whole set-up and run:
 
 | Command | What it does |
 |---|---|
-| `make capture` | builds the netlists and the sequencer, and runs the typical whole-macro capture of a 60 mVpp, 100 MHz sine on transistors (sine bench at tt) |
-| `make test` | installs the Python packages of requirements.txt, builds everything, runs the unit tests and then `signoff run signoff/fretrace.toml` |
+| `make capture` | builds the netlists, the layout and the sequencer, and runs the typical whole-macro capture of a 60 mVpp, 100 MHz sine on transistors (the sine bench at tt) |
+| `make test` | installs the Python packages of requirements.txt, builds everything, runs the unit tests, then `signoff run signoff/vsdg.toml` and `signoff run signoff/fretrace.toml` |
 
-.ci/run installs what CI uses and calls `make test`.
+.ci/run installs what CI uses, prints signoff/pending and calls `make test` under scripts/cpu_watch.py, which prints the CPU time of every bench run by corner.
+
+Runs too long for CI are make targets whose results are committed in doc/ with the command that made them:
+
+| Target | Record |
+|---|---|
+| `make crossings` | doc/crossings.md: each block's shortest bench at slow and cold, fast and hot at low supply, and with passives against transistors |
+| `make restart-capture` | doc/restart-capture.md: the whole-macro capture restarted by en in the middle of a sweep, at tt, ss and ff |
+| `make timing-mismatch` | doc/timing-mismatch.md: ten mismatch samples of the timing bench at tt |
+| `make layout-plot` | doc/plots/ft_vsdg_layout.png, from the delay generator's layout |
+| `make plots` | doc/plots/capture_lock.png, from the last `make capture` |
 
 ## Pins
 
@@ -72,31 +141,34 @@ The configuration pins must stay still while en is high. ready rises once for ev
 
 | Cell | View | Contents |
 |---|---|---|
-| ft_bias | xschem | ibias input behind a series switch, NMOS and cascoded PMOS mirrors, follower bias rising at the fast hot corner, unit-line start-up pull-down |
+| ft_bias | xschem | ibias input behind a series switch, NMOS and cascoded PMOS mirrors, the followers' shared gate line from an nfet diode, unit-line start-up pull-down |
 | ft_pfe | xschem | pfet_01v8_lvt source follower in its own n-well, current source and power gate |
-| ft_latch | xschem | NMOS-input StrongARM latch and the SR latch that holds cmp |
-| ft_ladder | xschem | 8-bit R-2R ladder of 58 kOhm res_high_po units, leg switches, code latch, disconnect switches |
-| ft_fe_bit | xschem | one transparent code latch with its leg drivers, used by the ladder |
+| ft_latch | xschem | NMOS-input StrongARM latch with boost capacitors, sleep footer, and the SR latch that holds cmp |
+| ft_ladder | xschem | 8-bit R-2R ladder of 58 kOhm res_high_po units, leg switches, code latches, disconnect switches |
+| ft_fe_bit | xschem | one transparent code latch with its leg drivers, used eight times by the ladder |
 | ft_ramp | xschem | cascoded PMOS ramp source, 0.4 pF MIM capacitor, reset switch |
-| ft_idac | xschem | 127 unit current sources of 0.4 uA steered into a 10 kOhm threshold load, code latch |
+| ft_idac | xschem | 127 unit currents of 0.4 uA in binary groups, steered into a 10 kOhm threshold load, code latch |
 | ft_iref | xschem | the replicas' thresholds, 128 units and none, on matched loads |
 | ft_ctcomp | xschem | continuous-time comparator, lvt input pair with a folded cascode load |
 | ft_pfd | xschem | phase-frequency detector with frame clear and the clamp flag |
-| ft_cp | xschem | charge pump on a hold capacitor, clamp to maximum current, V-to-I converter |
+| ft_cp | xschem | charge pump on a 1.6 pF hold capacitor, clamp to the maximum current of a converter replica, V-to-I converter |
 | ft_clkgen | xschem | clock gate, core enable synchronizer, divide by two, ramp and latch phases, pump start delay |
-| ft_vsdg | SPICE | three ramps, the unit arrays and three comparators |
+| ft_vsdg | SPICE, Magic | three ramps and a dummy, the unit arrays and three comparators; drawn by layout/ft_vsdg.tcl (doc/vsdg_layout.md) |
 | ft_core | SPICE | every analog block and the clock generator |
-| ft_sequencer | SystemVerilog | acquisition sequencer, clocked by fclk; synthesised by Yosys onto sky130_fd_sc_hd |
+| ft_sequencer | SystemVerilog | acquisition sequencer, clocked by fclk; synthesised by Yosys onto sky130_fd_sc_hd and taken through the stock OpenROAD flow |
 
-## Layout of the repository
+![ft_vsdg layout](doc/plots/ft_vsdg_layout.png)
+
+## Repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf-cell schematics |
 | spice/ | the hand-written levels above them |
+| layout/ | the delay generator's Magic script |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks and the d_cosim wrapper |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| synth/, flow/, scripts/ | synthesis, the stock OpenROAD flow on the sequencer, and the scripts they use |
-| tests/ | the sequencer's benches and the scripts' unit tests |
-| doc/ | datasheet, design review table and design notes |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| synth/, flow/, scripts/ | synthesis, the stock OpenROAD flow on the sequencer, and the scripts that benches and records use |
+| tests/ | the sequencer's benches, the planted faults and the scripts' unit tests |
+| doc/ | datasheet, design review table, records and design notes |

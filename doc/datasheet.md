@@ -33,54 +33,79 @@ t0 is the time for a ramp to cross the base threshold plus the comparator delay,
 
 ## Electrical characteristics
 
-Every figure is from the schematic at the typical corner (tt, 1.8 V, 27 C), with estimated wire capacitance and no layout, from the `signoff run` that CI makes. The slow and fast corners are not closed yet. The whole-macro figure comes with the sequencer in Icarus through d_cosim.
 
-| Parameter | Condition | Limit | Typical | Bench |
-|---|---|---|---|---|
-| Transition code against the crest | 60 mVpp, 100 MHz sine through 50 ohm, delay code 37, 16 reference codes | 2 LSB or less | 0.5 LSB (code 140 for 140.5) | sine |
-| Delay span, code 0 to 127 | after lock | 9.72 to 10.12 ns | 9.874 ns | timing |
-| Delay INL, endpoint fit | codes 0 to 120 in steps of 8, and 127 | 1.5 LSB or less at ss and ff | 0.76 LSB | timing |
-| Code 0 delay (t0) | after lock | 1 to 4 ns | 3.50 ns | timing |
-| Lock time | from en, error within 2% of the period | 1.5 us or less | 0.72 us | timing |
-| Reversals before lock | | none | none | timing |
-| Loop gain per frame | near lock | 0.2 to 0.6 | 0.19 (median), 0.16 to 0.33 while acquiring | timing |
-| Ladder DNL | 30 mismatch samples | 0.9 LSB or less | 0.54 LSB worst | ladder |
-| Ladder settling | second frame after the 127 to 128 step | 0.5 LSB or less | 0.14 LSB | ladder_step |
-| Probe bandwidth | probe at 0.5 V, into the latch's held node | 1 GHz or more at ss, -40 and 85 C | 1.18 GHz at -40 C, 1.36 GHz at 85 C (0.914 and 1.207 GHz at ss) | probe_bw |
-| Latch decision margin | code 127, one LSB of overdrive | before the 14.5 ns reset | 1.08 ns | decide |
-| Latch input range | probe 0 to 0.5 V | 0.62 to 1.42 V | 0.80 to 1.26 V | decide |
-| Comparator offset, one sigma | 30 mismatch samples | reported | 28.4 mV | offset |
-| Comparator noise, input-referred | estimate from .noise | reported | 1.17 mV rms | noise |
-| CT comparator delay spread | thresholds 0.08 to 0.70 V, 50 mV/ns ramp | 65 ps or less | 23 ps | ctcomp |
-| Sequencer current | hold-off, sweeping, asleep after done | | 19 uA, 28 uA, 3.3 nA | done |
-| Active power | acquiring | 2.0 mW or less | not measured yet | power |
-| Sleep current | every pin, ff, 85 C | 2 uA or less | not measured yet | power |
+Every figure is from the schematic, with wire capacitance estimated from the delay generator's extraction elsewhere, from the clean-clone CI run of 2026-12-21 (`signoff run signoff/fretrace.toml`). The whole-macro figures come with the sequencer in Icarus through d_cosim. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Mismatch figures are the worst, or the one sigma, of 30 samples at tt.
 
-The comparator offset is far above the plan's 3 mV. The follower level shift is set by a bias current into a resistor in each follower, and the two bias sinks differ by up to 4% between samples. The noise is dominated by the same sinks. At the slow and fast corners the capture still reports 7.5 and 5.5 LSB below the crest. At ss the loop is locked and the signature is that of the latch's held inputs being disturbed during regeneration (see the design notes). At ff the loop has not locked by the time the crest is placed.
+| Parameter | Condition | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|---|
+| Transition code against the crest | 60 mVpp, 100 MHz sine through 50 ohm, delay code 37, 16 reference codes | 2 LSB or less | 0.500 LSB | 0.500 LSB | 0.500 LSB | sine |
+| Delay span, code 0 to 127 | after lock | 9.72 to 10.12 ns | 9.87 ns | 9.90 ns | 9.92 ns | timing |
+| Delay INL, endpoint fit | codes 0 to 120 in steps of 8, and 127 | 1.5 LSB or less at ss and ff | | 0.742 LSB | 1.82 LSB | timing |
+| Code 0 delay (t0) | after lock | 1 to 4 ns | 3.42 ns | 3.47 ns | 3.36 ns | timing |
+| Lock time | from en, replica error within 2% of the period | 1.5 us or less | 0.576 us | 0.586 us | 0.576 us | timing |
+| Reversals before lock | from en | none | 0 | 0 | 0 | timing |
+| Loop gain per frame | near lock | 0.2 to 0.6 | 0.377 | 0.157 | 0.588 | timing |
+| Replica error after lock | mean of five frames | 39 ps or less | -17.6 ps | -39.7 ps | 12.7 ps | timing |
+| Relock after 10 us asleep | | 0.3 us or less (aim) | | | 0.396 us | power |
+| Ladder DNL | 30 mismatch samples | 0.9 LSB or less | 0.666 LSB worst | | | ladder |
+| Probe bandwidth | probe at 0.5 V, into the latch's held node | 1 GHz or more at ss, -40 and 85 C | | 1.19 GHz at -40 C, 1.09 GHz at 85 C | | probe_bw |
+| Latch decision margin | code 127, one LSB of overdrive, before the 14.5 ns reset | 0 ns or more | 1.01 ns | 0.534 ns | 1.11 ns | decide |
+| Latch input range | probe 0 to 0.5 V | 0.62 to 1.42 V | 0.854 V to 1.31 V | 0.861 V to 1.33 V | 0.855 V to 1.31 V | decide |
+| DC probe error | probe near 0 V and 0.5 V, deciding every frame | 0.5 LSB or less | 0.172 LSB | 0.141 LSB | 0.297 LSB | dc_probe |
+| Comparator offset, one sigma | 30 mismatch samples | reported, aim 6 mV | 7.45 mV | | | offset |
+| Comparator noise, input-referred | estimate from .noise | reported, aim 0.6 mV | 863 uV | 684 uV | 1006 uV | noise |
+| CT comparator delay spread | thresholds 0.08 to 0.70 V, driven from ft_ramp | 65 ps or less | 17.5 ps | 11.6 ps | 11.7 ps | ctcomp |
+| Replica span against the main line | 30 mismatch samples, worst | 2% or less | 4.90 % worst | | | vsdg_span |
+| Active power | acquiring | 2.0 mW or less | 1.83 mW | | | power |
+| Sleep current | every supply and input pin, ff, 85 C | 2 uA or less | | | 0.105 uA | power |
 
-## Run times
-
-CPU time of one run at tt on this machine, with several runs sharing its cores. The aim for a whole-macro transient is 8 minutes.
-
-| Bench | CPU time |
-|---|---|
-| sine (whole macro, 2.3 us) | 19 min |
-| timing (delay loop, 1.9 us) | 28 min |
-| loop_clamp (two starts) | 34 min |
-| loop_hold | 33 min |
-| done (clock generator and gate-level sequencer) | 28 min |
-| power (ft_core and the gate-level sequencer) | did not finish in 60 min |
-| clkgen | 1 min |
-| offset (30 samples) | 17 min in all |
-| ladder (30 samples) | 3.5 min in all |
-| decide, ladder_step, probe_bw, noise, ctcomp | under 20 s each |
+The datasheet's plots and the full list of rows, with each bench's CPU time, are in the README. signoff/pending lists every figure above that is not met, with its attempts.
 
 ## Plots
 
 ![Loop lock in the typical capture](plots/capture_lock.png)
 
-The plot is made by scripts/plot_capture.py (`make plots`) from the sine bench's table of the CI run at tt, on the schematic. The replica error falls from its start at maximum current with no reversal and stays inside the 2% band (grey) from 0.77 us. vctrl is held after the capture ends at 2.0 us.
+The plot is made by scripts/plot_capture.py (`make plots`) from the sine bench's table (sine.dat) of the clean-clone CI run of 2026-12-21 at tt, on the schematic. vctrl holds its start value until the clamp frame at about 0.4 us pulls it to the maximum current; before that frame the plotted error pairs edges of different frames and means nothing. From the clamp frame the replica error falls with no reversal and stays near zero once locked, and vctrl is held after the capture ends.
+
+![ft_vsdg layout](plots/ft_vsdg_layout.png)
+
+The delay generator as drawn by layout/ft_vsdg.tcl (`make layout-plot`), 3.18e5 um2, clean in DRC and LVS (signoff/vsdg.toml).
+
+## Not met
+
+| Figure | Best so far | Cause |
+|---|---|---|
+| Loop gain at ss | 0.157 (0.2 needed) | the V-to-I converter's pfet diode runs into triode at the lock current at ss and -40 C |
+| Replica error after lock at ss | -39.7 ps (39 ps allowed) | the low loop gain at ss leaves the loop still settling when the sweep starts |
+| Reversals from half the lock value at ss | 1 (none allowed) | found in the loop_clamp bench at ss, with the low loop gain there; not analysed yet |
+| Delay INL at ff | 1.82 LSB (1.5 LSB allowed) | not found yet; the first-frame error at ff is also the largest |
+| Replica span against the main line under mismatch | 4.90 % worst (2% allowed) | offsets of the replica comparators and mismatch of the ramp sources, untrimmed |
+| Comparator offset and noise | 7.45 mV and 863 uV (aims 6 mV and 0.6 mV) | see below |
+
+## Comparator offset and noise
+
+The comparator's offset and noise are the macro's largest errors, and neither is trimmed. Both stay above the aims of 6 mV one sigma and 0.6 mV rms after three attempts each (see the design notes on comparator offset and noise). The contributors below were fitted at tt on the schematic, from the offset bench's 30 samples and the noise bench's .noise run.
+
+| Offset contributor | One sigma at the input | Share of the variance |
+|---|---|---|
+| probe and reference follower devices (pfet_01v8_lvt 16/0.5) | 3.8 mV | 26% |
+| latch regeneration nfets (6/0.15) | 3.6 mV | 23% |
+| latch input pair (8/0.3) | 3.3 mV | 20% |
+| follower current sources (pfet_01v8_lvt 24/0.75) | 2.6 mV | 12% |
+| sampling switches | 1.9 mV | 7% |
+| boost capacitors and the rest | 1.3 mV | 3% |
+
+| Noise contributor | At the held nodes, tt | Share |
+|---|---|---|
+| sampling switches (kT/C of the held nodes) | 524 uV | 43% |
+| follower current sources | 323 uV | 16% |
+| follower devices | 320 uV | 16% |
+| follower gate resistors | 308 uV | 15% |
+| ladder resistors | 211 uV | 7% |
+| latch, bias and switches | 139 uV | 3% |
+
+kT/C on the 30 fF held nodes alone is 0.52 mV at tt, and the held-node pole is set by probe_bandwidth, so a lower noise needs twice the hold capacitance with the same pole, which the power budget does not have. A lower offset needs more gain ahead of the latch's regeneration pair, which costs decision time at ss and -40 C.
 
 ## Power-down
 
-While en is low (and after a capture has ended) every bias is off, ibias and the ladder are open, the clock is gated at its first gate, and the loop's control voltage is held on its capacitor, so that a new capture starts near lock.
+While en is low, and after a capture has ended, every bias is off, ibias and the ladder are open, the clock is gated at its first gate, and the loop's control voltage is held on its capacitor, so that a new capture starts near lock. The charge pump's source nodes are held at the rails in sleep, so that no pump tail finishes on the hold capacitor at the wake-up. A capture restarted by en in the middle of a sweep gives the same result as an uninterrupted one (doc/restart-capture.md).

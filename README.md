@@ -16,11 +16,11 @@ A StrongARM latch compares the probe with a reference from an 8-bit R-2R ladder,
 
 ## Status
 
-The whole macro runs as transistors from the schematics at tt, ss and ff, with the sequencer in Icarus through d_cosim. The sine capture reports code 141 for a crest at 140.5 LSB at every corner, a capture restarted by en in the middle of a sweep reports the same (doc/restart-capture.md), and the loop locks from above with no reversal. ft_vsdg is drawn in Magic and clean in DRC, LVS and extraction (signoff/vsdg.toml), but the macro's benches still simulate its schematic, with wire capacitance estimated from that extraction, because the drawn comparators add about 0.3 ns to t0. The loop gain and the replica's static error miss their rows at ss, where the V-to-I converter runs short of headroom, and the loop starting from half its lock value reverses once there. The delay INL misses 1.5 LSB at ff (1.82 LSB), and the replica span misses 2% in part of the mismatch samples. The real-number model is not built. Each of these, and every part not built yet, stands in signoff/pending with its figures and attempts, so the current verdict is SIGNOFF OPEN.
+The whole macro runs as transistors from the schematics at tt, ss and ff, with the sequencer in Icarus through d_cosim. The sine capture reports code 141 at tt and ss and 140 at ff for a crest at 140.5 LSB, a capture restarted by en in the middle of a sweep reports the same (doc/restart-capture.md), and the loop locks from above with no reversal. ft_vsdg is drawn in Magic and clean in DRC, LVS and extraction (signoff/vsdg.toml), but the macro's benches still simulate its schematic, with wire capacitance estimated from that extraction, because the drawn comparators add about 0.3 ns to t0. The loop gain and the replica's static error miss their rows at ss, where the V-to-I converter runs short of headroom, and the loop starting from half its lock value reverses once there. The delay INL misses 1.5 LSB at ff (1.82 LSB), and the replica span misses 2% in part of the mismatch samples. The real-number model is not built. Each of these, and every part not built yet, stands in signoff/pending with its figures and attempts, so the current verdict is SIGNOFF OPEN.
 
 | Block | Schematic | Corners closed | Drawn | Extracted in the macro's rows |
 |---|---|---|---|---|
-| front end (ft_bias, ft_pfe, ft_latch, ft_ladder) | yes | yes, and at the crossings of doc/crossings.md | no | no |
+| front end (ft_bias, ft_pfe, ft_latch, ft_ladder) | yes | yes; at two crossings of doc/crossings.md the latch alone does not decide at the 0.62 V end of its input window, which the followers do not reach there | no | no |
 | delay generator (ft_vsdg and its cells) | yes | span match, and INL at ff, not met | yes, DRC and LVS clean | no |
 | loop (ft_pfd, ft_cp, ft_clkgen) | yes | loop gain, static error and one clamp start at ss not met | no | no |
 | sequencer | SystemVerilog | synthesised and routed by the stock OpenROAD flow, no violation | routed | gate-level netlist in the power bench |

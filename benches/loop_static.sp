@@ -1,5 +1,5 @@
 fretrace loop static: replica error at lock, from a short run at a fine step
-* the clock generator's outputs are ideal sources, so the pump runs from the first frame
+* the clock generator's outputs come from pulse sources through 50 Ohm, so the pump runs from the first frame
 * a first run at 100 ps locks from vctrl at 0 V through the clamp
 * a second run at 25 ps starts from the vctrl reached and averages replica A less B over its last five frames
 

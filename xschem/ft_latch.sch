@@ -272,7 +272,7 @@ T {as C1} 80 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 450 0 0 {name=C3 W=1.5 L=1.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 420 0 1 {name=l64 sig_type=std_logic lab=clke}
 C {devices/lab_pin.sym} -100 480 0 1 {name=l65 sig_type=std_logic lab=gp}
-T {1.5 x 1.5: the held inputs rise about 0.3 V by the time the tail turns on (0.2 V with 1.2 x 1.2), for speed at ss, -40 C down to 0.62 V; a larger lift lowers the input pair gain and raises the offset} -70 440 0 0 0.2 0.2 {}
+T {1.5 x 1.5: the held inputs rise about 0.3 V by the time the tail turns on (0.2 V with 1.2 x 1.2), for speed at ss and -40 C; a larger lift lowers the input pair gain and raises the offset} -70 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 50 450 0 0 {name=C4 W=1.5 L=1.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 50 420 0 1 {name=l66 sig_type=std_logic lab=clke}
 C {devices/lab_pin.sym} 50 480 0 1 {name=l67 sig_type=std_logic lab=gm}

@@ -110,7 +110,7 @@ The plan was reviewed against the requirements before any circuit was designed (
    * - A restarted capture reports the window's first code.
      - serious
      - The follower bias line holds through sleep, so nothing settles at a restart; the wrong code itself was the charge-tolerance error above.
-     - ``restart`` row restart_decision (the tenth decision after run, 1 LSB after 20 LSB the other way). The whole-macro case, a dc probe at 140.5 LSB with en dropped four codes into the sweep and raised 0.3 us later, is a record run outside CI (``make restart-capture``, doc/restart-capture.md): 0.5 LSB at tt, ss and ff.
+     - ``restart`` row restart_decision (the tenth decision after run, 1 LSB after 20 LSB the other way). The whole-macro case, a dc probe at 140.5 LSB with en dropped four codes into the sweep and raised 0.3 us later, is a record run outside CI (``make restart-capture``, doc/restart-capture.md): 0.5 LSB at tt, ss and ff, on the circuit before the latest front-end, loop and delay generator changes, not rerun since.
    * - The typical capture's result depends on the time step.
      - serious
      - chgtol of 1e-15 C in the capture, and each transient bench shown converged once.

@@ -16,7 +16,7 @@ A StrongARM latch compares the probe with a reference from an 8-bit R-2R ladder,
 
 ## Status
 
-The whole macro runs as transistors from the schematics at tt, ss and ff, with the sequencer in Icarus through d_cosim. The sine capture reports code 141 at tt and ss and 140 at ff for a crest at 140.5 LSB, a capture restarted by en in the middle of a sweep reports the same (doc/restart-capture.md), and the loop locks from above with no reversal. ft_vsdg is drawn in Magic and clean in DRC, LVS and extraction (signoff/vsdg.toml), but the macro's benches still simulate its schematic, with wire capacitance estimated from that extraction, because the drawn comparators add about 0.3 ns to t0. The loop gain and the replica's static error miss their rows at ss, where the V-to-I converter runs short of headroom, and the loop starting from half its lock value reverses once there. The delay INL misses 1.5 LSB at ff (1.82 LSB), and the replica span misses 2% in part of the mismatch samples. The real-number model is not built. Each of these, and every part not built yet, stands in signoff/pending with its figures and attempts, so the current verdict is SIGNOFF OPEN.
+The whole macro runs as transistors from the schematics at tt, ss and ff, with the sequencer in Icarus through d_cosim. The sine capture reports code 141 at tt and ss and 140 at ff for a crest at 140.5 LSB, a capture restarted by en in the middle of a sweep reported the same on the circuit before this round's changes (doc/restart-capture.md, not rerun since), and the loop locks from above with no reversal. ft_vsdg is drawn in Magic and clean in DRC, LVS and extraction (signoff/vsdg.toml), but the macro's benches still simulate its schematic, with wire capacitance estimated from that extraction, because the drawn comparators add about 0.3 ns to t0. The loop gain and the replica's static error miss their rows at ss, where the V-to-I converter runs short of headroom, and the loop starting from half its lock value reverses once there. The delay INL misses 1.5 LSB at ff (1.82 LSB), and the replica span misses 2% in part of the mismatch samples. The real-number model is not built. Each of these, and every part not built yet, stands in signoff/pending with its figures and attempts, so the current verdict is SIGNOFF OPEN.
 
 | Block | Schematic | Corners closed | Drawn | Extracted in the macro's rows |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ Every figure below is from the clean-clone .ci/run of 2026-12-21 (`signoff run s
 | vsdg_span_match_aim (stretch) | at most 0.5 % | 4.90 worst of 30 |  |  | schematic | vsdg_span | 4.0 |
 | vsdg_first_frame (stretch) | at most 0.1 LSB | 0.373 | 0.516 | 0.242 | schematic | vsdg_settle | 0.7/0.8/0.8 |
 
-Outside CI, the records below add the crossings of the specification's ranges (doc/crossings.md), a capture restarted by en at tt, ss and ff (doc/restart-capture.md, 0.5 LSB at each) and ten mismatch samples of the timing bench (doc/timing-mismatch.md). doc/datasheet.md gives the operation, timing and the main figures, doc/design_review.rst the review findings with the rows that cover them, doc/vsdg_layout.md the delay generator's layout, and doc/notes/ one note for each design failure met on the way, with its cause and fix.
+Outside CI, the records below add the crossings of the specification's ranges (doc/crossings.md), a capture restarted by en at tt, ss and ff (doc/restart-capture.md, 0.5 LSB at each) and ten mismatch samples of the timing bench (doc/timing-mismatch.md). Each names the commit whose circuit it ran on, and none was rerun after the ramp sources went back to 8 by 1 um. doc/datasheet.md gives the operation, timing and the main figures, doc/design_review.rst the review findings with the rows that cover them, doc/vsdg_layout.md the delay generator's layout, and doc/notes/ one note for each design failure met on the way, with its cause and fix.
 
 ## Sign-off
 

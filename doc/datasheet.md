@@ -108,4 +108,4 @@ kT/C on the 30 fF held nodes alone is 0.52 mV at tt, and the held-node pole is s
 
 ## Power-down
 
-While en is low, and after a capture has ended, every bias is off, ibias and the ladder are open, the clock is gated at its first gate, and the loop's control voltage is held on its capacitor, so that a new capture starts near lock. The charge pump's source nodes are held at the rails in sleep, so that no pump tail finishes on the hold capacitor at the wake-up. A capture restarted by en in the middle of a sweep gives the same result as an uninterrupted one (doc/restart-capture.md).
+While en is low, and after a capture has ended, every bias is off, ibias and the ladder are open, the clock is gated at its first gate, and the loop's control voltage is held on its capacitor, so that a new capture starts near lock. The charge pump's source nodes are held at the rails in sleep, so that no pump tail finishes on the hold capacitor at the wake-up. A capture restarted by en in the middle of a sweep gave the same result as an uninterrupted one on the circuit before the latest front-end, loop and delay generator changes (doc/restart-capture.md); it has not been rerun since.

@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=9
 
-tran 100p 950n
+tran 100p 850n
 let code = 0 * v(en)
 let units = v(xvsdg.vtha) - v(xvsdg.vthb)
 let ramp = v(xvsdg.rampa)
@@ -34,7 +34,7 @@ let start_half = 0.5 * v(vctrl)[length(v(vctrl)) - 1]
 
 alterparam vctrl_start = $&start_half
 reset
-tran 100p 950n
+tran 100p 850n
 let code = 0 * v(en)
 let units = v(xvsdg.vtha) - v(xvsdg.vthb)
 let ramp = v(xvsdg.rampa)

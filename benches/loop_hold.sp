@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=9
-tran 100p 1550n
+tran 100p 1400n
 let code = 0 * v(en)
 let units = v(xvsdg.vtha) - v(xvsdg.vthb)
 let ramp = v(xvsdg.rampa)

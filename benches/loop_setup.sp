@@ -3,6 +3,10 @@
 
 .include $ROOT/spice/ft_vsdg.spice
 
+* KLU solves the loop's matrix in about 28% less CPU than the default sparse solver at the same
+* figures (doc/notes/bench-cost.md)
+.options klu
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 

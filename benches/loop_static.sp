@@ -5,6 +5,9 @@ fretrace loop static: replica error at lock, from a short run at a fine step
 
 .param vctrl_start=0
 
+* KLU, as in the timing and loop decks (doc/notes/bench-cost.md)
+.options klu
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 

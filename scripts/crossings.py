@@ -113,7 +113,7 @@ def main(argv=None):
             "from the benches and rows of signoff/fretrace.toml and its limits, and runs each bench once at "
             "every crossing below on the schematic. Mismatch rows run without mismatch here, and every row is "
             "judged at every crossing, so a miss is a finding and not a sign-off verdict. "
-            f"Last written at commit {commit}; each section gives the date of its own run.", "",
+            "Each section gives the date and commit of its own run.", "",
             "| Crossing | Corner |", "|---|---|"]
     text += [f"| {corner['name']} | {corner['about']} |" for corner in CORNERS]
     text.append("")
@@ -124,7 +124,7 @@ def main(argv=None):
             kept[part.split("\n", 1)[0].strip()] = "## " + part.rstrip("\n") + "\n"
     for name, command, code, printed in sections:
         kept[name] = "\n".join([f"## {name}", "", f"Block: {BENCHES.get(name, 'see the bench')}. Command: "
-                                f"`{command}` (exit {code}), run on {datetime.date.today().isoformat()}.", "",
+                                f"`{command}` (exit {code}), run on {datetime.date.today().isoformat()} at commit {commit}.", "",
                                 "```"] + printed + ["```", ""])
     for name in [name for name in BENCHES if name in kept] + [name for name in kept if name not in BENCHES]:
         text += [kept[name]]

@@ -4,8 +4,9 @@
 .include $ROOT/spice/ft_vsdg.spice
 
 * KLU solves the loop's matrix in about 28% less CPU than the default sparse solver at the same
-* figures (doc/notes/bench-cost.md)
-.options klu
+* figures. With the default trtol of 7 the step control lets the pump's pulses through on 100 ps
+* steps, and at ss the loop then came in some 40 ps a frame behind a 25 ps run (doc/notes/bench-cost.md).
+.options klu trtol=1
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -20,6 +20,36 @@ The same profile on the circuit of the earlier step check (commit 0373ee3) took 
 | largest step 200 ps | sine, tt | 776 s against 876 s | transition code 140 against 141 (crest at 140.5), not used |
 | Gear integration | sine, first 400 ns, tt | 204 s against 142 s | not used |
 
-The timing, loop_clamp, loop_hold and loop_static decks now solve with KLU. With it loop_clamp took 331 s, loop_hold 272 s and loop_static 187 s at tt, with every row's figure unchanged. loop_clamp's two runs end at 850 ns instead of 950 ns and loop_hold's at 1.4 us instead of 1.55 us, which leaves at least ten locked frames after the latest lock seen at any corner; cutting the recorded tt runs at those times gave the same rows. All runs are `signoff sim signoff/fretrace.toml BENCH --corner tt` on the schematic, or the deck that run wrote, changed as listed and run by ngspice with signoff's start-up file.
+The timing, loop_clamp, loop_hold and loop_static decks now solve with KLU (see below for the truncation tolerance that the first three also set). With it loop_clamp took 331 s, loop_hold 272 s and loop_static 187 s at tt, with every row's figure unchanged. loop_clamp's two runs end at 850 ns instead of 950 ns and loop_hold's at 1.4 us instead of 1.55 us, which leaves at least ten locked frames after the latest lock seen at any corner; cutting the recorded tt runs at those times gave the same rows. All runs are `signoff sim signoff/fretrace.toml BENCH --corner tt` on the schematic, or the deck that run wrote, changed as listed and run by ngspice with signoff's start-up file.
 
 The sine capture keeps KLU, device bypass, chgtol of 1e-15 C and its 100 ps step, and stays over its 10 CPU minutes.
+
+## The loop at ss needed a tighter truncation tolerance
+
+At ss the loop_clamp run from half the lock value reversed once at the 100 ps step, and the replica error came in 20 to 50 ps a frame behind runs at finer steps. The half-value run at ss was repeated from the same start (vctrl 0.420 V) with only the step or the truncation tolerance changed, on the deck that `signoff sim signoff/fretrace.toml loop_clamp --corner ss` wrote, run by ngspice with signoff's start-up file (schematic).
+
+| Step, trtol | lock_us | reversals | static_error_ps | loop_gain | CPU |
+|---|---|---|---|---|---|
+| 100 ps, 7 | 0.606 | 1 | -72.8 | 0.207 | part of 2 runs |
+| 50 ps, 7 | 0.586 | 0 | -40.0 | 0.159 | 296 s |
+| 25 ps, 7 | 0.586 | 0 | -34.8 | 0.164 | 419 s |
+| 100 ps, 1 | 0.586 | 0 | -33.9 | 0.172 | 265 s |
+| 50 ps, 1 | 0.586 | 0 | -34.9 | 0.163 | 347 s |
+
+The default trtol of 7 lets the step control pass over the pump's pulses, whose charge sets each frame's correction, with steps near the largest. With trtol at 1 the 100 ps run lands within a few picoseconds of the 25 ps one, for less CPU than a 50 ps step. The loop_clamp, loop_hold and timing decks now set trtol to 1 (benches/loop_setup.sp). loop_static keeps the default, because its figure comes from a second run at 25 ps.
+
+The timing bench at ss with trtol at 1 gave, at 100 ps and at 50 ps (`signoff sim signoff/fretrace.toml timing --corner ss`, then its deck with the step halved):
+
+| Figure | 100 ps | 50 ps | Limit |
+|---|---|---|---|
+| lock_us | 0.546 | 0.566 | 1.5 us |
+| reversals | 0 | 0 | 0 |
+| static_error_ps | -1.2 | -2.5 | 39 ps |
+| loop_gain | 0.141 | 0.133 | 0.2 to 0.6 |
+| t0_ns | 3.456 | 3.466 | 1 to 4 ns |
+| span_ns | 9.933 | 9.936 | 9.7216 to 10.1184 ns |
+| inl_lsb | 0.904 | 0.743 | 1.5 LSB |
+
+Every figure moves by less than a tenth of its limit except the INL, which moves by 0.16 LSB against 0.15. The INL is the largest of 17 single-frame delays against an endpoint fit, so a few picoseconds of edge error in one frame show in it. The 50 ps run took 697 CPU s.
+
+The tighter tolerance costs about a quarter more CPU than the default in these decks, so the timing bench takes about 9.5 CPU minutes a corner and loop_clamp about 8.8, over the 8 minutes of the budget.

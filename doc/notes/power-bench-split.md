@@ -32,4 +32,6 @@ Each run's largest step was halved once, on the schematic, with ngspice run on t
 | both, tt | active_mw | 1.7394 mW | 1.7368 mW | 2 mW |
 | power_sleep, ff | sleep_ua | 0.10481 uA at 1 ns | 0.10462 uA at 0.5 ns | 2 uA |
 
-The runs at half the step took 420 s (power_core) and 252 s (power_logic) of transient analysis time at tt, and 51 s (power_sleep) at ff. The relock runs were not checked this way.
+The runs at half the step took 420 s (power_core) and 252 s (power_logic) of transient analysis time at tt, and 51 s (power_sleep) at ff.
+
+The relock runs at ff were checked the same way later, with scripts/power_bench.py itself run on the same cells and header and the largest steps of the lock and wake-up runs halved to 50 ps and of the run asleep to 10 ns. The first lock read 0.5756 us against 0.5757 us, the drift of vctrl through the 10 us asleep -0.070 mV against the same, and the relock 0.3957 us against the same (stretch limit 0.3 us). The bench took 899 CPU s at ff with the halved steps.

@@ -50,6 +50,6 @@ The timing bench at ss with trtol at 1 gave, at 100 ps and at 50 ps (`signoff si
 | span_ns | 9.933 | 9.936 | 9.7216 to 10.1184 ns |
 | inl_lsb | 0.904 | 0.743 | 1.5 LSB |
 
-Every figure moves by less than a tenth of its limit except the INL, which moves by 0.16 LSB against 0.15. The INL is the largest of 17 single-frame delays against an endpoint fit, so a few picoseconds of edge error in one frame show in it. The 50 ps run took 697 CPU s.
+Every figure moves by less than a tenth of its limit except the INL, which moves by 0.16 LSB against 0.15. The same pair at ff (`signoff sim signoff/fretrace.toml timing --corner ff`, then its deck at 50 ps, 920 CPU s) gave an INL of 1.365 and 1.284 LSB, a static error of -7.1 and -6.9 ps, a loop gain of 0.522 and 0.525, a span of 9.931 and 9.934 ns and a lock in 0.576 us both times, so at ff every figure holds to a tenth of its limit. The INL is the largest of 17 single-frame delays against an endpoint fit, so a few picoseconds of edge error in one frame show in it. The 50 ps run took 697 CPU s.
 
 The tighter tolerance costs about a quarter more CPU than the default in these decks, so the timing bench takes about 9.5 CPU minutes a corner and loop_clamp about 8.8, over the 8 minutes of the budget.

@@ -43,6 +43,10 @@ proc device_cell {kind params} {
     global top device_cells
     set key "$kind $params"
     if {[info exists device_cells($key)]} { return $device_cells($key) }
+    if {$kind eq "output"} {
+        set device_cells($key) [output_cell {*}$params]
+        return $device_cells($key)
+    }
     set cell [magic::gencell_makecell sky130::$kind {*}$params]
     load $cell
     save $cell
@@ -64,9 +68,12 @@ proc device_cell {kind params} {
         foreach layer {ndiffc pdiffc} {
             if {[dict exists $rects $layer]} { set contacts [concat $contacts [dict get $rects $layer]] }
         }
+        # drain and source drops leave from the strip's lower end, nearest their channel
         set contacts [lsort -integer -index 0 $contacts]
-        lassign [center [lindex $contacts 0]] dx dy
-        lassign [center [lindex $contacts 1]] sx sy
+        set dx [lindex [center [lindex $contacts 0]] 0]
+        set sx [lindex [center [lindex $contacts 1]] 0]
+        set dy [expr {[lindex $contacts 0 1] + 32}]
+        set sy $dy
         lappend terminals [list D $dx $dy down] [list S $sx $sy down]
         set gate [lindex [dict get $rects polycont] 0]
         lappend terminals [list G [lindex [center $gate] 0] [expr {[lindex $gate 3] + [um 0.13]}] up]
@@ -89,10 +96,176 @@ proc device_cell {kind params} {
     return $device_cells($key)
 }
 
+# a transistor without guard ring: its cell, diffusion box, gate contact and strip centres
+proc bare_fet {kind w l contact} {
+    global top
+    set cell [magic::gencell_makecell sky130::$kind w $w l $l nf 1 guard 0 \
+        topc [expr {$contact eq "top"}] botc [expr {$contact eq "bottom"}]]
+    load $cell
+    save $cell
+    load $top
+    set rects [read_rects $cell.mag]
+    set diff {}
+    foreach layer {ndiff pdiff ndiffc pdiffc nmos pmos} {
+        if {[dict exists $rects $layer]} { set diff [concat $diff [dict get $rects $layer]] }
+    }
+    set y1 [tcl::mathfunc::min {*}[lmap r $diff {lindex $r 1}]]
+    set y2 [tcl::mathfunc::max {*}[lmap r $diff {lindex $r 3}]]
+    set x2 [tcl::mathfunc::max {*}[lmap r $diff {lindex $r 2}]]
+    set strips {}
+    foreach layer {ndiffc pdiffc} {
+        if {[dict exists $rects $layer]} { set strips [dict get $rects $layer] }
+    }
+    set strips [lsort -integer -index 0 $strips]
+    set left [lindex [center [lindex $strips 0]] 0]
+    set right [lindex [center [lindex $strips 1]] 0]
+    return [list $cell $y1 $y2 $x2 $left $right]
+}
+
+# output side of a comparator: load and cascode, power-down switch, clamp follower and the chain
+# The devices share one well tap and one substrate tap, and o, ob, ob2 and ob3 stay inside in
+# metal1 and metal2 between the rows, because a channel track and drops for each of these nets
+# put the extracted t0 over 4 ns.
+proc output_cell {load off clamp stages} {
+    global top
+    set name ft_vsdg_output
+    set gap 120
+
+    # columns: load over cascode, the switch and the clamp alone in the lower row, one inverter each
+    set columns {}
+    set x 0
+    set previous 0
+    foreach devices [concat [list $load [list {} $off] [list {} $clamp]] $stages] {
+        lassign $devices pfet nfet
+        set p [expr {[llength $pfet] ? [bare_fet sky130_fd_pr__pfet_01v8 {*}$pfet bottom] : {}}]
+        set n [bare_fet sky130_fd_pr__nfet_01v8 {*}$nfet top]
+        set half [lindex $n 3]
+        if {[llength $p]} { set half [expr {max($half, [lindex $p 3])}] }
+        if {[llength $columns]} { set x [expr {$x + $previous + $gap + $half}] }
+        lappend columns [list $x $p $n]
+        set previous $half
+    }
+    set pheight 0
+    set nheight 0
+    foreach column $columns {
+        lassign $column x p n
+        if {[llength $p]} { set pheight [expr {max($pheight, [lindex $p 2] - [lindex $p 1])}] }
+        set nheight [expr {max($nheight, [lindex $n 2] - [lindex $n 1])}]
+    }
+
+    # heights from the lower row's top edge, then centred on the row like the kit's devices
+    set middle 240
+    set nrail [expr {$middle + $pheight + 70}]
+    set prail [expr {-$nheight - 104}]
+    set low [expr {$prail - 6}]
+    set high [expr {$nrail + 70}]
+    set shift [expr {-($low + $high) / 2}]
+    foreach var {middle nrail prail low high} { set $var [expr {[set $var] + $shift}] }
+    set ntop $shift
+    set link [expr {$ntop + 120}]
+    set lower [expr {$ntop + 70}]
+    set upper [expr {$ntop + 170}]
+    set rail_left [expr {[lindex $columns 0 0] - 220}]
+    set rail_right [expr {$x + $previous + 200}]
+
+    cellname create $name
+    load $name
+
+    # devices, with the sources of the chain on the rails
+    set drains {}
+    set strips {}
+    foreach column $columns index [lsearch -all $columns *] {
+        lassign $column x p n
+        lassign $n ncell ny1 ny2 nx2 nleft nright
+        box values $x [expr {$ntop - $ny2}] $x [expr {$ntop - $ny2}]
+        getcell $ncell child 0 0
+        set nmid [expr {$ntop - ($ny2 - $ny1) / 2}]
+        set nbottom [expr {$ntop - $ny2 + $ny1}]
+        lappend strips [list [expr {$x + $nleft}] [expr {$x + $nright}] $nmid $nbottom]
+        if {$index != 0 && $index != 2} {
+            paint_box metal1 [expr {$x + $nleft - 23}] [expr {$prail + 14}] [expr {$x + $nleft + 23}] [expr {$nbottom + 10}]
+        }
+        if {![llength $p]} { continue }
+        lassign $p pcell py1 py2 px2 pleft pright
+        box values $x [expr {$middle - $py1}] $x [expr {$middle - $py1}]
+        getcell $pcell child 0 0
+        set drain [expr {$x + ($pright + $nright) / 2}]
+        set pmid [expr {$middle + ($py2 - $py1) / 2}]
+        foreach y [list $pmid $nmid] {
+            paint_box metal1 [expr {$drain - 26}] [expr {$y - 32}] [expr {$drain + 26}] [expr {$y + 32}]
+            paint_box via1 [expr {$drain - 26}] [expr {$y - 26}] [expr {$drain + 26}] [expr {$y + 26}]
+        }
+        paint_box metal2 [expr {$drain - 26}] [expr {$nmid - 32}] [expr {$drain + 26}] [expr {$pmid + 32}]
+        paint_box metal1 [expr {$x + $pleft - 23}] [expr {$middle + $py2 - $py1 - 10}] [expr {$x + $pleft + 23}] [expr {$nrail + 20}]
+        lappend drains [list $drain $pmid]
+    }
+    lassign [lindex $strips 0] load_source load_drain load_mid
+    lassign [lindex $strips 1] off_source off_drain off_mid
+    lassign [lindex $strips 2] clamp_source clamp_drain clamp_mid
+    lassign [lmap column $columns {lindex $column 0}] load_x off_x clamp_x
+
+    # the cascode's gate leaves on the left, clear of its source and drain
+    paint_box metal1 [expr {$load_x - 196}] [expr {$ntop + 32}] $load_x [expr {$ntop + 78}]
+
+    # o: cascode drain, switch drain and clamp source, then over the empty upper row to the
+    # first gate, so that it stays clear of ob, whose coupling the first inverter multiplies
+    set joint [expr {($off_drain + $clamp_source) / 2}]
+    set over [expr {$middle + 200}]
+    set sense [expr {[lindex $columns 3 0] - 150}]
+    paint_box metal1 [expr {$off_drain - 23}] [expr {$off_mid - 32}] [expr {$clamp_source + 23}] [expr {$off_mid + 32}]
+    paint_box via1 [expr {$joint - 26}] [expr {$off_mid - 26}] [expr {$joint + 26}] [expr {$off_mid + 26}]
+    paint_box metal2 [expr {$joint - 26}] [expr {$off_mid - 32}] [expr {$joint + 26}] [expr {$over + 26}]
+    paint_box metal2 [expr {[lindex $drains 0 0] - 26}] [expr {$upper - 26}] $joint [expr {$upper + 26}]
+    paint_box metal2 [expr {$joint - 26}] [expr {$over - 26}] [expr {$sense + 26}] [expr {$over + 26}]
+    paint_box metal2 [expr {$sense - 26}] [expr {$upper - 32}] [expr {$sense + 26}] [expr {$over + 26}]
+    paint_box metal1 [expr {$sense - 26}] [expr {$upper - 32}] [lindex $columns 3 0] [expr {$upper + 32}]
+    paint_box metal1 [expr {[lindex $columns 3 0] - 29}] [expr {$ntop + 70}] [expr {[lindex $columns 3 0] + 29}] [expr {$middle - 70}]
+    paint_box via1 [expr {$sense - 26}] [expr {$upper - 26}] [expr {$sense + 26}] [expr {$upper + 26}]
+
+    # each later gate is reached left of its own drain, since the two lie closer than metal2 spacing
+    foreach column [lrange $columns 4 end] drain [lrange $drains 1 end-1] {
+        set x [expr {[lindex $column 0] - 60}]
+        paint_box metal2 [expr {[lindex $drain 0] - 26}] [expr {$link - 26}] [expr {$x + 32}] [expr {$link + 26}]
+        paint_box metal1 [expr {$x - 26}] [expr {$ntop + 70}] [lindex $column 0] [expr {$middle - 70}]
+        paint_box via1 [expr {$x - 26}] [expr {$link - 26}] [expr {$x + 26}] [expr {$link + 26}]
+    }
+    paint_box metal1 [expr {$off_x - 26}] [expr {$lower - 32}] [expr {$off_x + 26}] [expr {$lower + 32}]
+
+    # ob: first drain back to the clamp's gate at the lower level
+    set first [lindex $drains 1 0]
+    paint_box metal2 [expr {$clamp_x - 32}] [expr {$lower - 26}] $first [expr {$lower + 26}]
+    paint_box metal1 [expr {$clamp_x - 26}] [expr {$lower - 32}] [expr {$clamp_x + 26}] [expr {$lower + 32}]
+    paint_box via1 [expr {$clamp_x - 26}] [expr {$lower - 26}] [expr {$clamp_x + 26}] [expr {$lower + 26}]
+
+    # rails over their taps
+    foreach {kind contact y} [list nsubdiff nsubdiffcont $nrail psubdiff psubdiffcont $prail] {
+        paint_box $kind $rail_left $y $rail_right [expr {$y + 34}]
+        paint_box $contact [expr {$rail_left + 96}] $y [expr {$rail_right - 96}] [expr {$y + 34}]
+        paint_box locali $rail_left $y $rail_right [expr {$y + 34}]
+        paint_box viali [expr {$rail_left + 108}] $y [expr {$rail_right - 108}] [expr {$y + 34}]
+        paint_box metal1 [expr {$rail_left + 96}] [expr {$y - 6}] [expr {$rail_right - 96}] [expr {$y + 40}]
+    }
+    paint_box nwell [expr {$rail_left - 36}] [expr {$middle - 100}] [expr {$rail_right + 36}] $high
+    save $name
+    load $top
+
+    set terminals {}
+    lappend terminals [list G [expr {$load_x - 20}] [expr {$middle - 64}] up]
+    lappend terminals [list V [expr {$load_x - 170}] [expr {$ntop + 55}] down]
+    lappend terminals [list F $load_source $load_mid down]
+    lappend terminals [list E $off_x $lower down]
+    lappend terminals [list C $clamp_drain $clamp_mid down]
+    lappend terminals [list Y {*}[lindex $drains end] up]
+    lappend terminals [list P [expr {$rail_right - 140}] [expr {$nrail + 17}] up]
+    lappend terminals [list N [expr {$rail_right - 140}] [expr {$prail + 17}] down]
+    return [list $name [list [expr {$rail_left - 36}] $low [expr {$rail_right + 36}] $high] $terminals]
+}
+
 proc nfet {w l} { return [list sky130_fd_pr__nfet_01v8 [list w $w l $l nf 1 guard 1 topc 1 botc 0 viagl 100]] }
 proc pfet {w l} { return [list sky130_fd_pr__pfet_01v8 [list w $w l $l nf 1 guard 1 topc 1 botc 0 viagl 100]] }
 proc lvt {w l} { return [list sky130_fd_pr__pfet_01v8_lvt [list w $w l $l nf 1 guard 1 topc 1 botc 0 viagl 100]] }
 proc mim {w l} { return [list sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] }
+proc output {load off clamp stages} { return [list output [list $load $off $clamp $stages]] }
 proc poly {l} { return [list sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $l guard 1 viagl 100]] }
 
 # row entries
@@ -146,8 +319,6 @@ foreach {name rel ramp gate cascode} $ramps {
 end_row
 
 # comparators
-# The sense inverter and the second buffer are flipped, so that each stage meets the
-# next one in a single channel.
 set column 1
 foreach {name plus minus} {m rampm vth a rampa vtha b rampb vthb} {
     add [lvt 24 0.35] [mos fp$name $plus tail$name tail$name] [expr {$column * $pitch}]
@@ -159,25 +330,17 @@ foreach {name plus minus} {m rampm vth a rampa vtha b rampb vthb} {
     set ramp_spine(fm$name) [expr {$column * $pitch - 4.5}]
     incr column
 }
-end_row
+end_row bottom
 
+# Mcp and Mcls are flipped, because the output cell sends vcn and pwrb down and a bias that
+# serves one row in both channels would get two tracks with no spine between them.
 set column 1
 foreach {name out} {m tck a fa b fb} {
-    add [nfet 3 0.5] [mos dio$name vcn fp$name vss] [expr {$column * $pitch}]
+    add [nfet 3 0.5] [mos dio$name vcn fp$name vss] [expr {$column * $pitch}] 1
     add [pfet 4 0.5] [mos dio$name dio$name vdd vdd]
-    add [pfet 4 0.5] [mos o$name dio$name vdd vdd]
-    add [nfet 3 0.5] [mos o$name vcn fm$name vss]
-    add [nfet 0.5 0.15] [mos o$name pwrb vss vss]
-    add [nfet 1 0.15] [mos clps$name ob$name o$name vss]
-    add [pfet 0.84 0.5] [mos ob$name o$name vdd vdd] "" 1
-    add [nfet 0.84 0.5] [mos ob$name o$name vss vss] "" 1
-    add [pfet 2 0.18] [mos clps$name pwrb vdd vdd]
-    add [pfet 1 0.18] [mos ob2$name ob$name vdd vdd]
-    add [nfet 0.5 0.15] [mos ob2$name ob$name vss vss]
-    add [pfet 1 0.18] [mos ob3$name ob2$name vdd vdd] "" 1
-    add [nfet 0.5 0.15] [mos ob3$name ob2$name vss vss] "" 1
-    add [pfet 4 0.18] [mos $out ob3$name vdd vdd]
-    add [nfet 2 0.15] [mos $out ob3$name vss vss]
+    add [output {{4 0.5} {3 0.5}} {0.5 0.15} {1 0.15} {{{0.42 0.25} {0.42 0.25}} {{1 0.18} {0.5 0.15}} {{1 0.18} {0.5 0.15}} {{4 0.18} {2 0.15}}}] \
+        [list G dio$name V vcn F fm$name E pwrb C clps$name Y $out P vdd N vss]
+    add [pfet 2 0.18] [mos clps$name pwrb vdd vdd] "" 1
     incr column
 }
 end_row
@@ -425,6 +588,11 @@ foreach entry $placed {
         foreach span $loud {
             lappend order $span
             if {[llength $supplies] > 1} { lappend order [lindex $supplies 0]; set supplies [lrange $supplies 1 end] }
+        }
+        # A channel with no supply of its own gets a vss track between its signals and biases,
+        # since xb6 beside vbc kicked replica A at every step to code 64.
+        if {![llength $supplies] && [llength $loud] && [llength $biases]} {
+            set supplies [list [list vss -1000000000 [tcl::mathfunc::max {*}[lmap span $loud {lindex $span 2}]] 1]]
         }
         set order [concat $order $supplies $biases]
         if {$direction eq "down"} { set order [lreverse $order] }

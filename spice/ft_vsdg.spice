@@ -21,25 +21,25 @@ Xcompb vdd vss pwrb rampb vthb vbp vbn vcn fb ft_ctcomp
 * wire estimates, each net's capacitance in the drawn block's extraction lumped to vss;
 * the layout is compared with a copy of this cell without them
 Cwrm rampm vss 42f
-Cwra rampa vss 42f
-Cwrb rampb vss 41f
-Cwrd rampd vss 29f
-Cwth vth vss 62f
-Cwtha vtha vss 84f
+Cwra rampa vss 43f
+Cwrb rampb vss 42f
+Cwrd rampd vss 28f
+Cwth vth vss 61f
+Cwtha vtha vss 83f
 Cwthb vthb vss 47f
 Cwra_ ra vss 10f
 Cwrb_ rb vss 9f
 Cwgr vgr vss 20f
-Cwcr vcr vss 21f
-Cwbu vbu vss 620f
-Cwbc vbc vss 105f
-Cwbp vbp vss 96f
-Cwbn vbn vss 46f
+Cwcr vcr vss 20f
+Cwbu vbu vss 617f
+Cwbc vbc vss 104f
+Cwbp vbp vss 93f
+Cwbn vbn vss 51f
 Cwcn vcn vss 24f
-Cwcp vcp vss 12f
+Cwcp vcp vss 11f
 Cwpwr pwr vss 123f
-Cwpwrb pwrb vss 22f
-Cwtck tck vss 4f
-Cwfa fa vss 4f
-Cwfb fb vss 4f
+Cwpwrb pwrb vss 21f
+Cwtck tck vss 3f
+Cwfa fa vss 3f
+Cwfb fb vss 3f
 .ends

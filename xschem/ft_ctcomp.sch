@@ -150,8 +150,8 @@ C {devices/lab_pin.sym} 1820 30 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {holds the output low in sleep} 1780 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=Mt1p
-W=0.84
-L=0.5
+W=0.42
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -162,10 +162,10 @@ C {devices/lab_pin.sym} 2020 30 0 0 {name=l41 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l42 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {sized for the drawn wiring on ob, its crowbar current before the crossing is about 30 uA} 1980 45 0 0 0.2 0.2 {}
+T {the W/L of 0.84/0.5 on a quarter of the gate load on o, which sets the delay} 1980 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=Mt1n
-W=0.84
-L=0.5
+W=0.42
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -9,9 +9,9 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/ft_*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all deps netlists sequencer synth layout layout-plot capture plots test sequencer-bench sequencer-reset crossings restart-capture timing-mismatch clean
+.PHONY: all deps netlists sequencer synth layout extract layout-plot capture plots test sequencer-bench sequencer-reset crossings restart-capture timing-mismatch clean
 
-all: netlists sequencer synth layout
+all: netlists sequencer synth layout extract
 
 netlists: $(NETLISTS)
 
@@ -35,6 +35,16 @@ $(BUILD)/layout/ft_vsdg.gds: layout/ft_vsdg.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(CURDIR)/layout/ft_vsdg.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s $@ || { cat $(@D)/magic.log; exit 1; }
+
+extract: $(BUILD)/extract/ft_vsdg.spice
+
+# the netlist that the macro simulates: Magic's extraction through signoff, with each unit
+# group and the dummies merged into one device with m, which the mismatch benches must not use
+$(BUILD)/extract/ft_vsdg.spice: $(BUILD)/layout/ft_vsdg.gds $(BUILD)/lvs/ft_vsdg.spice $(NETLISTS) scripts/merge_parallel.py
+	@rm -rf $(@D) && mkdir -p $(@D)
+	signoff extract signoff/vsdg.toml ft_vsdg --out $(@D)/log --to $(@D)/magic > $(@D)/extract.log 2>&1 || { cat $(@D)/extract.log; exit 1; }
+	@grep -q FAIL $(@D)/extract.log && { cat $(@D)/extract.log; exit 1; } || true
+	python3 scripts/merge_parallel.py $(@D)/magic/ft_vsdg.spice $@
 
 layout-plot: layout
 	klayout -zz -r scripts/layout_plot.py -rd gds=$(BUILD)/layout/ft_vsdg.gds -rd png=doc/plots/ft_vsdg_layout.png

@@ -1,27 +1,30 @@
 # Delay generator layout
 
-ft_vsdg is drawn by one Magic Tcl script, layout/ft_vsdg.tcl, from the kit's device generators (sky130A, run with the kit's magicrc). `make layout` writes build/layout/ft_vsdg.gds and the .mag files in a few seconds, and `make layout-plot` redraws doc/plots/ft_vsdg_layout.png. The GDS, the .mag files and the extraction are never committed.
+ft_vsdg is drawn by one Magic Tcl script, layout/ft_vsdg.tcl, from the kit's device generators (sky130A, run with the kit's magicrc). `make layout` writes build/layout/ft_vsdg.gds and the .mag files in a few seconds, `make extract` (part of `make all`) the extraction that the macro simulates (see below), and `make layout-plot` redraws doc/plots/ft_vsdg_layout.png. The GDS, the .mag files and the extractions are never committed.
 
 ![ft_vsdg](plots/ft_vsdg_layout.png)
 
 ## Structure
 
-Every device keeps the schematic's width, length and single finger, because the models are binned on finger width. Only the unit sources, which the schematic writes as groups with mult, are drawn as separate 1 by 2 um devices. Each device has its own guard ring, tied to its body net.
+Every device keeps the schematic's width, length and single finger, because the models are binned on finger width. Only the unit sources, which the schematic writes as groups with mult, are drawn as separate 1 by 2 um devices. Each device has its own guard ring, tied to its body net, except in the comparators' output cells.
 
-The devices sit in rows. Below each row runs a channel of metal3 tracks for drains, sources and bodies, and above it a channel for gates. A metal2 drop joins each terminal to its track. Nets that stay within up to five consecutive rows are joined by a metal4 spine beside their own drops, and supplies, biases and longer nets by metal4 spines on the left edge. Tracks of nets that serve one row share levels where their spans allow, and sit next to the devices, with the longer tracks further out. Among those, signals alternate with supplies and the biases run outermost behind a supply, and the spine columns hold signals nearest the rows, then supplies, then biases, because a logic edge coupled into vbc or vbu disturbs every unit. A device taller than 10 um keeps three times the usual gap to its neighbours.
+The devices sit in rows. Below each row runs a channel of metal3 tracks for drains, sources and bodies, and above it a channel for gates. A metal2 drop joins each terminal to its track, from the lower end of a drain or source strip and from the top of a gate. Nets that stay within up to five consecutive rows are joined by a metal4 spine beside their own drops, and supplies, biases and longer nets by metal4 spines on the left edge. Tracks of nets that serve one row share levels where their spans allow, and sit next to the devices, with the longer tracks further out. Among those, signals alternate with supplies and the biases run outermost behind a supply, and the spine columns hold signals nearest the rows, then supplies, then biases, because a logic edge coupled into vbc or vbu disturbs every unit. A channel that has signals and biases but no supply of its own gets a vss track between them. A device taller than 10 um keeps three times the usual gap to its neighbours.
 
 | Rows, from the bottom | Contents |
 |---|---|
 | Ramp columns | six columns at a 72 um pitch: a dummy, the ramps m, a, b and d, a dummy. Each column holds the ramp capacitor, the source and cascode, and the reset switch with its driver. |
-| Comparators | the input pair, tail and folding sinks of comparators m, a and b over ramp columns m, a and b, and the rest of each comparator in the row above |
+| Comparator inputs | the input pair, tail and folding sinks of comparators m, a and b over ramp columns m, a and b, aligned at their lower edges |
+| Comparator outputs | for each comparator the cascode Mcp, the diode Mld, the output cell and the clamp supply switch Mcls |
 | Threshold loads | the three 10 kOhm loads between two shorted dummies, then the base sources and cascodes of the three thresholds |
 | Steering | for each main group, then for each of replica A's groups: cascode, nfet and pfet switch, and dump, aligned at their lower edges |
 | Code latch | the clock buffers, then one row for each of the seven bits |
 | Unit array | 255 units and a spare dummy in 32 by 8 sites inside a ring of 84 dummies |
 
+The output cell, ft_vsdg_output, holds the load Mlo over the cascode Mcm, the power-down switch Moff, the clamp follower Mclp and the sense inverter with its three buffers, without guard rings, between one well tap and one substrate tap. Each column's drains meet in metal2, each gate is reached in metal1 between the upper and the lower row, and o runs to the sense inverter over the empty upper row, clear of ob. Only dio, vcn, fm, pwrb, clps and the output leave the cell. The three comparators use the same cell, so o, ob, ob2 and ob3 carry alike wiring in all of them.
+
 The unit array is point symmetric about its centre. Sites are taken in order of distance from the centre, and each pair of opposite sites goes to the group furthest behind its share, so the binary groups of the main array and of replica A interleave at every radius. The two single units of the main array and of replica A, the 128th unit of replica A and the spare share the two central pairs.
 
-The ramp columns are translated copies, and the comparators above them too, so that the ramp nodes and the comparators carry alike wiring. The spines of each column's ramp and input pair nets sit at the same place left of the column. In each comparator the sense inverter and the second buffer are drawn upside down, so that a stage's drains and the next stage's gates meet in one channel without a spine. The last comparator's ob still carries 1.6 fF less than the other two, mostly the 1.2 fF to a vcn track that runs beside the others' ob but ends before the last one's.
+The ramp columns are translated copies, and the comparators above them too, so that the ramp nodes and the comparators carry alike wiring. The spines of each column's ramp and input pair nets sit at the same place left of the column.
 
 Every port is labelled on metal in the top cell, on its spine or its track. rampm, rampa, rampb, vth, vtha and vthb are labelled as well, so that benches can probe them in the extracted netlist.
 
@@ -31,22 +34,22 @@ signoff/vsdg.toml (kind analog) holds the block with the threshold line row (ben
 
 | Item | Figure |
 |---|---|
-| Area | 3.18e5 um2 (signoff, ft_vsdg.area_um2) |
+| Area | 3.21e5 um2 (signoff, ft_vsdg.area_um2) |
 | Extracted devices | 587: 458 pfet_01v8, 6 pfet_01v8_lvt, 112 nfet_01v8, 5 res_high_po_1p41, 6 cap_mim_m3_1 |
 | Shorted dummies in the netlist | 87 (LVS drops them, the simulation keeps them) |
-| Parallel units | not merged, each unit is its own device |
-| Wiring capacitance | 1282 capacitors, 6.44 pF in all |
+| Wiring capacitance | 1295 capacitors, 6.21 pF in all |
 
 | Net | Wiring capacitance |
 |---|---|
-| rampm, rampa, rampb, rampd | 43.6, 43.8, 42.9, 30.6 fF |
-| vth, vtha, vthb | 61.5, 83.7, 46.9 fF |
-| group nodes g0 to g6 | 4.3 to 20.3 fF |
-| unit drain nodes s3, s6 | 128, 296 fF |
-| vbc | 104.5 fF |
-| comparator o (m, a, b) | 9.9, 9.9, 9.9 fF |
-| comparator ob (m, a, b) | 8.1, 8.1, 6.5 fF |
-| vbu | 620 fF |
+| rampm, rampa, rampb, rampd | 42.3, 42.5, 41.6, 28.1 fF |
+| vth, vtha, vthb | 60.8, 83.2, 47.0 fF |
+| group nodes g0 to g6 | 4.2 to 16.6 fF |
+| unit drain nodes s3, s6 | 127, 291 fF |
+| vbc | 106.1 fF |
+| vbu | 617 fF |
+| comparator o (m, a, b) | 4.0, 4.1, 4.1 fF |
+| comparator ob (m, a, b) | 1.7, 1.7, 1.7 fF |
+| comparator fp, fm (m) | 31.5, 30.1 fF |
 
 | Threshold line, extracted | tt | ss | ff |
 |---|---|---|---|
@@ -56,17 +59,26 @@ signoff/vsdg.toml (kind analog) holds the block with the threshold line row (ben
 
 ## Use in the macro
 
-signoff/fretrace.toml names ft_vsdg as a cell with this layout and spice/ft_vsdg.spice as its schematic, while its leaf cells stay in the library list. Every bench that includes spice/ft_vsdg.spice then simulates the extracted netlist, and spice/ft_vsdg.spice carries no wire estimates. Benches that instantiate the leaf cells directly (the comparator, unit line and span benches) still simulate their schematics.
+`make extract` writes build/extract/ft_vsdg.spice. It is signoff's Magic extraction of the layout (`signoff extract signoff/vsdg.toml ft_vsdg`), with the schematic's net names and port order, in which scripts/merge_parallel.py merges the transistors of equal model, nets, width and length into one instance with m. The 255 units become one device for each binary group, as in the schematic, and the 87 dummies two, so that 262 devices remain. Every capacitor is kept, and the rule stops if the layout does not match the schematic. signoff/fretrace.toml names this file as the extraction of ft_vsdg, with its layout and build/lvs/ft_vsdg.spice as its schematic, and signoff accepts it only if it matches the schematic and holds at least half of Magic's capacitance. Every bench that includes spice/ft_vsdg.spice then simulates it. The leaf cells keep their schematics in the library list, so the comparator, unit line and span benches, which instantiate them directly, still simulate the schematics. The mismatch rows (ladder, offset, vsdg_units and vsdg_span) never instantiate ft_vsdg, because copies merged with m share one mismatch draw.
 
-The timing bench at tt on the extracted netlist (`signoff sim signoff/fretrace.toml timing --corner tt`) took 958 s of CPU, against 721 s on the schematic (`--schematic`, where ft_vsdg now carries no wire estimates). The loop locks from above with no reversal, and replica A fires 14.07 ns into the frame, 0.93 ns before the clear. The bench's post-processing gives no figure, because in the frame where code 64 is first read the replica error jumps to -238 ps, outside the 2% band, before it returns to within 32 ps. The main delays in that run, read in the frame after each code is latched, give the following by an endpoint fit.
+spice/ft_vsdg.spice keeps the wire estimates from this extraction, each net's capacitance lumped to vss, for the `--schematic` runs. The layout is compared with a copy without them.
 
-| Figure | Limit | Extracted, tt | Schematic, tt |
-|---|---|---|---|
-| Span, code 0 to 127 | 9.7216 to 10.1184 ns | 9.834 ns | 9.846 ns |
-| INL, endpoint fit | 1.5 LSB or less | 0.89 LSB | 1.04 LSB |
-| t0 | 1 to 4 ns | 4.21 ns (not met) | 3.36 ns |
-| Code 127 | before the 14.5 ns reset | 14.04 ns | 13.21 ns |
+The timing bench (`signoff sim signoff/fretrace.toml timing --corner C`, extracted, and with `--schematic`) gives the following. The extracted runs use the final layout and the sense inverter at 0.42/0.25 um, and so do the schematic runs.
 
-These runs predate the resized load mirror and folding cascodes of the comparators. With them, and with 16 by 2 um ramp sources that were later returned to 8 by 1 um, the schematic gave t0 of 3.42 ns, a span of 9.958 ns and an INL of 1.04 LSB at tt (`signoff sim signoff/fretrace.toml timing --corner tt`). The extracted netlist at tt, run through a copy of signoff/fretrace.toml that names the layout of ft_vsdg, gives every figure this time: t0 of 4.24 ns (not met), a span of 9.962 ns, an INL of 1.49 LSB against 1.5, a first-frame error of 2.06 LSB, lock in 0.577 us with no reversal, and a loop gain of 0.34, in 955 s of CPU. Only tt was run.
+| Figure | Limit | Extracted, tt | ss | ff | Schematic, tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| delay_span | 9.7216 to 10.1184 ns | 9.940 | 9.887 | 9.989 | 9.856 | 9.871 | 9.949 |
+| delay_inl | 1.5 LSB or less | 0.47 | 0.82 | 1.09 | 0.88 | 0.70 | 1.18 |
+| delay_t0 | 1 to 4 ns | 3.767 | 3.946 | 3.727 | 3.301 | 3.415 | 3.299 |
+| lock_time | 1.5 us or less | 0.576 | 0.566 | 0.576 | 0.556 | 0.596 | 0.556 |
+| loop_gain | 0.2 to 0.6 | 0.372 | 0.123 | 0.560 | 0.491 | 0.180 | 0.642 |
+| static_error | -39 to 39 ps | -21.6 | -9.9 | -14.8 | -29.4 | -48.5 | -32.3 |
+| CPU | 480 s a corner | 410 s | 403 s | 432 s | 412 s | 395 s | 407 s |
 
-The code 64 disturbance of replica A and the first-frame error in benches/vsdg_settle.sp come from the switch drives reaching the shared unit biases, and the slower t0 from the drawn comparator (see the notes on the threshold and on the drawn comparators).
+On the extracted netlist at tt, loop_clamp (`signoff sim signoff/fretrace.toml loop_clamp --corner tt`) locks in 0.596 us from vctrl at zero and at half its lock value, with no reversal, in 444 CPU s, and loop_hold relocks in 0.292 us with no reversal, in 339 CPU s. Neither was run at ss or ff on the extracted netlist.
+
+loop_gain at ss is low in both views, as before. At ff the schematic's 0.642 exceeds the limit, while the extracted netlist gives 0.560. The same schematic run with the sense inverter at its former 0.84/0.5 um gave 0.561 at ff, with a static error of -40.9 ps and t0 of 3.408 ns, so the faster comparator raises the loop gain on the schematic. Why it does was not analysed.
+
+vsdg_sleep on the extracted netlist gives 0.62, 0.56 and 15.5 nA at tt, ss and ff (0.55, 0.46 and 15.4 nA with `--schematic`). The other benches that include ft_vsdg (loop_static, vsdg_settle, power, sine and the restart and capture records) have not been run on it.
+
+Before the merged extraction, the timing bench on Magic's extraction with every unit its own device took 955 CPU s at tt. On the merged extraction of the earlier layout it took 414 s, although that run gave no figures (see the note on the bias shield). The comparator output is described in its own note.

@@ -29,7 +29,7 @@ The layout alone brought t0 to 3.903 ns at tt, which left about 4.04 ns at ss. M
 | 6, Mt1 0.42/0.25, drops from the strip ends | 3.750 ns | 4.1, 1.7, 1.4, 1.6 fF |
 | 7, input row aligned at its lower edge | 3.732 ns | 4.1, 1.7, 1.4, 1.6 fF |
 
-On the final layout, which also carries the bias shield from the note of that name, the timing bench (`signoff sim signoff/fretrace.toml timing --corner C`) gives t0 of 3.767, 3.946 and 3.727 ns at tt, ss and ff on the extracted netlist, and 3.301, 3.415 and 3.299 ns with `--schematic`. The margin at ss is 54 ps. On the schematic the faster comparator raises loop_gain at ff from 0.561 (the same run with Mt1 at 0.84/0.5) to 0.642, over its limit of 0.6, while the extracted netlist gives 0.560. The comparator bench (`signoff sim signoff/fretrace.toml ctcomp --corner C`, schematic) gives a spread of 16.1, 10.0 and 16.9 ps at tt, ss and ff, against 17.5, 11.6 and 11.7 ps before, and a mean delay of 1.250, 1.490 and 1.113 ns.
+On the final layout, which also carries the bias shield from the note of that name, the timing bench (`signoff sim signoff/fretrace.toml timing --corner C`) gives t0 of 3.767, 3.946 and 3.727 ns at tt, ss and ff on the extracted netlist, and 3.301, 3.415 and 3.299 ns with `--schematic`. The margin at ss is 54 ps. On the schematic the faster comparator raises loop_gain at ff from 0.561 (the same run with Mt1 at 0.84/0.5) to 0.642, over its limit of 0.6, while the extracted netlist gives 0.560. The comparator bench (`signoff sim signoff/fretrace.toml ctcomp --corner C`, schematic) gives a spread of 16.1, 10.0 and 16.9 ps at tt, ss and ff, against 17.5, 11.6 and 11.7 ps in the last CI record, and a mean delay of 1.250, 1.490 and 1.113 ns.
 
 The third attempt, run through the timing bench (`signoff sim CONFIG timing --corner ss`, extracted), gave t0 of 4.084 ns at ss. Other sizes of Mt1, each drawn and extracted on the fifth layout, gave 3.965 ns at 0.42/0.5, 3.804 ns at 0.84/0.35, 3.800 ns at 1.26/0.35, 3.770 ns at 0.84/0.25 and 3.766 ns at 0.6/0.25. The sizes with a larger W/L than 0.84/0.5 would raise the crowbar current and the active power for at most 0.015 ns, so 0.42/0.25 was kept.
 

@@ -79,6 +79,6 @@ On the extracted netlist at tt, loop_clamp (`signoff sim signoff/fretrace.toml l
 
 loop_gain at ss is low in both views, as before. At ff the schematic's 0.642 exceeds the limit, while the extracted netlist gives 0.560. The same schematic run with the sense inverter at its former 0.84/0.5 um gave 0.561 at ff, with a static error of -40.9 ps and t0 of 3.408 ns, so the faster comparator raises the loop gain on the schematic. Why it does was not analysed.
 
-vsdg_sleep on the extracted netlist gives 0.62, 0.56 and 15.5 nA at tt, ss and ff (0.55, 0.46 and 15.4 nA with `--schematic`). The other benches that include ft_vsdg (loop_static, vsdg_settle, power, sine and the restart and capture records) have not been run on it.
+vsdg_sleep on the extracted netlist gives 0.62, 0.56 and 15.5 nA at tt, ss and ff (0.55, 0.46 and 15.4 nA with `--schematic`). The stretch row vsdg_first_frame (benches/vsdg_settle.sp) gives 0.49, 2.67 and 0.98 LSB at tt, ss and ff on the extracted netlist, against 0.37, 0.52 and 0.24 LSB in the last CI record on the schematic. The other benches that include ft_vsdg (loop_static, power, sine and the restart and capture records) have not been run on it.
 
 Before the merged extraction, the timing bench on Magic's extraction with every unit its own device took 955 CPU s at tt. On the merged extraction of the earlier layout it took 414 s, although that run gave no figures (see the note on the bias shield). The comparator output is described in its own note.

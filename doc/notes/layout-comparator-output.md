@@ -16,7 +16,7 @@ Every device had its own guard ring and every net its own channel track and drop
 
 The output side of each comparator is one compact cell, ft_vsdg_output: the load Mlo over the cascode Mcm, the power-down switch Moff, the clamp follower Mclp and the four inverters, drawn without guard rings between one shared well tap and one substrate tap. Each column's drains are joined in metal2, each stage's gate is reached in metal1 between the two rows, and o crosses to the sense inverter over the empty upper row so that it stays clear of ob. Only dio, vcn, fm, pwrb, clps and the output leave the cell. Drain and source drops now leave from the lower end of each strip, and the input row is aligned at its lower edge.
 
-The layout alone brought t0 to 3.903 ns at tt, which left about 4.04 ns at ss. Mt1 was then taken from 0.84/0.5 to 0.42/0.25 um in ft_ctcomp. Its W/L, and with it its drive and the crowbar current before the crossing, are unchanged, and its gate area is a quarter. Mt1 had been widened to drive the 9 fF of wiring on ob, which is now 1.7 fF.
+The layout alone brought t0 to 3.903 ns at tt. The third attempt gave 4.084 ns at ss in the timing bench against 3.941 ns at tt in the open-loop bench, so this would have left about 4.04 ns at ss, an estimate that was not run. Mt1 was then taken from 0.84/0.5 to 0.42/0.25 um in ft_ctcomp. Its W/L, and with it its drive and the crowbar current before the crossing, are unchanged, and its gate area is a quarter. Mt1 had been widened to drive the 9 fF of wiring on ob, which is now 1.7 fF.
 
 | Attempt | t0, tt | Wiring on o, ob, ob2, ob3 |
 |---|---|---|

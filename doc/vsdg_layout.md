@@ -75,10 +75,10 @@ The timing bench (`signoff sim signoff/fretrace.toml timing --corner C`, extract
 | static_error | -39 to 39 ps | -21.6 | -9.9 | -14.8 | -29.4 | -48.5 | -32.3 |
 | CPU | 480 s a corner | 410 s | 403 s | 432 s | 412 s | 395 s | 407 s |
 
-On the extracted netlist at tt, loop_clamp (`signoff sim signoff/fretrace.toml loop_clamp --corner tt`) locks in 0.596 us from vctrl at zero and at half its lock value, with no reversal, in 444 CPU s, and loop_hold relocks in 0.292 us with no reversal, in 339 CPU s. Neither was run at ss or ff on the extracted netlist.
+On the extracted netlist, loop_clamp (`signoff sim signoff/fretrace.toml loop_clamp --corner C`) locks from vctrl at zero in 0.596, 0.586 and 0.576 us at tt, ss and ff, and from half its lock value in 0.596, 0.586 and 0.556 us, with no reversal in any run, in 444, 377 and 405 CPU s. loop_hold relocks in 0.292 us at tt with no reversal, in 339 CPU s, and loop_static gives a static error of 3.7 ps at tt, in 226 CPU s. loop_hold and loop_static were not run at ss or ff on it.
 
 loop_gain at ss is low in both views, as before. At ff the schematic's 0.642 exceeds the limit, while the extracted netlist gives 0.560. The same schematic run with the sense inverter at its former 0.84/0.5 um gave 0.561 at ff, with a static error of -40.9 ps and t0 of 3.408 ns, so the faster comparator raises the loop gain on the schematic. Why it does was not analysed.
 
-vsdg_sleep on the extracted netlist gives 0.62, 0.56 and 15.5 nA at tt, ss and ff (0.55, 0.46 and 15.4 nA with `--schematic`). The stretch row vsdg_first_frame (benches/vsdg_settle.sp) gives 0.49, 2.67 and 0.98 LSB at tt, ss and ff on the extracted netlist, against 0.37, 0.52 and 0.24 LSB in the last CI record on the schematic. The other benches that include ft_vsdg (loop_static, power, sine and the restart and capture records) have not been run on it.
+vsdg_sleep on the extracted netlist gives 0.62, 0.56 and 15.5 nA at tt, ss and ff (0.55, 0.46 and 15.4 nA with `--schematic`). The stretch row vsdg_first_frame (benches/vsdg_settle.sp) gives 0.49, 2.67 and 0.98 LSB at tt, ss and ff on the extracted netlist, against 0.37, 0.52 and 0.24 LSB in the last CI record on the schematic. The other benches that include ft_vsdg (power, sine and the restart and capture records) have not been run on it.
 
 Before the merged extraction, the timing bench on Magic's extraction with every unit its own device took 955 CPU s at tt. On the merged extraction of the earlier layout it took 414 s, although that run gave no figures (see the note on the bias shield). The comparator output is described in its own note.

@@ -75,7 +75,7 @@ The timing bench (`signoff sim signoff/fretrace.toml timing --corner C`, extract
 | static_error | -39 to 39 ps | -21.6 | -9.9 | -14.8 | -29.4 | -48.5 | -32.3 |
 | CPU | 480 s a corner | 410 s | 403 s | 432 s | 412 s | 395 s | 407 s |
 
-On the extracted netlist, loop_clamp (`signoff sim signoff/fretrace.toml loop_clamp --corner C`) locks from vctrl at zero in 0.596, 0.586 and 0.576 us at tt, ss and ff, and from half its lock value in 0.596, 0.586 and 0.556 us, with no reversal in any run, in 444, 377 and 405 CPU s. loop_hold relocks in 0.292 us at tt with no reversal, in 339 CPU s, and loop_static gives a static error of 3.7 ps at tt, in 226 CPU s. loop_hold and loop_static were not run at ss or ff on it.
+On the extracted netlist, loop_clamp (`signoff sim signoff/fretrace.toml loop_clamp --corner C`) locks from vctrl at zero in 0.596, 0.586 and 0.576 us at tt, ss and ff, and from half its lock value in 0.596, 0.586 and 0.556 us, with no reversal in any run, in 444, 377 and 405 CPU s. loop_hold relocks in 0.292, 0.202 and 0.252 us with no reversal, in 339, 292 and 307 CPU s, and loop_static gives a static error of 3.7, 18.1 and -3.1 ps, in 226, 241 and 219 CPU s.
 
 loop_gain at ss is low in both views, as before. At ff the schematic's 0.642 exceeds the limit, while the extracted netlist gives 0.560. The same schematic run with the sense inverter at its former 0.84/0.5 um gave 0.561 at ff, with a static error of -40.9 ps and t0 of 3.408 ns, so the faster comparator raises the loop gain on the schematic. Why it does was not analysed.
 

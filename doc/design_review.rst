@@ -50,7 +50,7 @@ The plan was reviewed against the requirements before any circuit was designed (
    * - The ladder DNL budget left out the reference path resistance.
      - moderate
      - High-value units (0.69 um by 120 um), and benches that drive vrefp and vrefm through 50 ohm.
-     - ``ladder`` row ladder_dnl over 30 samples at tt in CI; ss and ff were run outside CI (signoff/pending, mismatch_corners).
+     - ``ladder`` rows ladder_dnl (30 samples at tt) and ladder_dnl_corners (30 samples at ss and ff).
    * - The noise target was below the followers' kT/C.
      - minor
      - Target of 0.7 mV rms, stated as an estimate from .noise.
@@ -74,7 +74,7 @@ The plan was reviewed against the requirements before any circuit was designed (
    * - Comparator offset of 28 mV one sigma, set by each follower's own open-loop bias sink.
      - serious
      - Both followers take their current from one shared bias line of two large resistors, isolated in sleep; the latch's input and regeneration pairs are larger.
-     - ``offset`` row comparator_offset over 30 samples (tt in CI, ss and ff outside it) and ``noise`` row comparator_noise. Both stay above the 6 mV and 0.6 mV aims after three attempts each; the contributors are in the datasheet and the design notes.
+     - ``offset`` rows comparator_offset (30 samples at tt) and comparator_offset_corners (30 samples at ss and ff), and ``noise`` row comparator_noise. Both stay above the 6 mV and 0.6 mV aims after three attempts each; the contributors are in the datasheet and the design notes.
    * - A capture with a DC probe at ff is 5.5 LSB low, an error that appears only when the latch decides every frame.
      - serious
      - The cause was numerical: with the default chgtol of 1e-14 C a time step ran through the latch's regeneration and the integration error picked the bit. Every deck in which the latch decides sets chgtol to 1e-15 C or less. The followers' gates see matched impedances, so the sampler's kick moves both held nodes alike.
@@ -97,8 +97,8 @@ The plan was reviewed against the requirements before any circuit was designed (
      - ``cp`` rows converter_range, clamp_current, ceiling_current, pump_gain and vctrl_hold.
    * - CI cannot afford the corners (377 to 391 CPU minutes).
      - serious
-     - Unit groups as single instances with mult, lean logic, the power bench split into short runs, the sleep read from a static run, and each transient's step set by its error control.
-     - .ci/run prints each bench's CPU time for every corner, and the README's results table gives it.
+     - Unit groups as single instances with mult, lean logic, the power bench split into short runs, the sleep read from a static run, each transient's step set by its error control, KLU in the loop decks, and the delay generator's extraction with each unit group merged into one device.
+     - .ci/run prints each bench's CPU time for every corner, and the README's results table gives it. The budget of 180 CPU minutes is not met (signoff/pending, cpu_budget).
    * - The timing bench may read settling as INL.
      - moderate
      - Each code is held for two frames and read in the second, as the sequencer does. Most of the 2.3 LSB INL at ss was the idac's group switch running out of headroom near 0.6 V, mended with a pfet in parallel.
@@ -110,8 +110,8 @@ The plan was reviewed against the requirements before any circuit was designed (
    * - A restarted capture reports the window's first code.
      - serious
      - The follower bias line holds through sleep, so nothing settles at a restart; the wrong code itself was the charge-tolerance error above.
-     - ``restart`` row restart_decision (the tenth decision after run, 1 LSB after 20 LSB the other way). The whole-macro case, a dc probe at 140.5 LSB with en dropped four codes into the sweep and raised 0.3 us later, is a record run outside CI (``make restart-capture``, doc/restart-capture.md): 0.5 LSB at tt, ss and ff, on the circuit before the latest front-end, loop and delay generator changes, not rerun since.
+     - ``restart`` row restart_decision (the tenth decision after run, 1 LSB after 20 LSB the other way). The whole-macro case, a dc probe at 140.5 LSB with en dropped four codes into the sweep and raised 0.3 us later, is a record run outside CI (``make restart-capture``, doc/restart-capture.md): 0.5 LSB at tt, ss and ff, and at tt with its step halved, on the schematic before the delay generator's extraction was switched in.
    * - The typical capture's result depends on the time step.
      - serious
-     - chgtol of 1e-15 C in the capture, and each transient bench shown converged once.
+     - chgtol of 1e-15 C in the capture, a truncation tolerance of 1 in the loop decks (at ss the default let the pump's pulses through on 100 ps steps, which read as a reversal and as 40 ps of static error), and each transient bench shown converged once.
      - acquire at tt, ss and ff; each bench's step check is recorded in the design notes (the sine's in the note on the transient step), and those not yet run are in signoff/pending.

@@ -13,3 +13,5 @@ t0, the code 0 delay, had grown to about 4.9 ns, so replica A fired at about 14.
 Mt1 is now 0.84 by 0.5 um. Its crowbar current before the crossing rises from about 10 to about 30 uA a comparator (an estimate from the device sizes, not measured). The code latch's clock buffers are 4 um pfets and 2 um nfets. In each comparator the sense inverter and the second buffer are drawn upside down, so that a stage's drains and the next stage's gates meet in one channel without a spine, which brought the wiring on o from 16 to 11 fF and on ob2 and ob3 from 6.4 to 4.8 fF. The extracted comparator now takes 1.95 ns from the crossing at 0.1 V to its output edge (1.27 ns on the schematic).
 
 At tt the extracted loop locks in 0.736 us with no reversal, replica A fires 14.07 ns into the frame, 0.93 ns before the clear, and code 127 fires at 13.89 ns, 0.61 ns before the reset. t0 is still 4.15 ns against the 4 ns limit. A compact hand layout of the output stage, with the inverter chain joined in metal1, would remove most of the remaining wiring.
+
+The compact output cells and a smaller Mt1 (0.42/0.25 um) later took t0 under 4 ns at every corner on the extracted netlist (see the note on the comparator output).

@@ -21,3 +21,7 @@ The whole-macro capture gave 133 instead of 141 when its largest step went from 
 ## Sleep benches
 
 The two static sleep benches were rerun at ff with their largest step halved from 1 ns to 0.5 ns, on the decks and cells that the clean-clone CI run of 2026-12-21 wrote, with signoff's start-up file, on the schematic. vsdg_sleep gave 15.4716 nA against 15.4698 nA (limit 250 nA), and fe_sleep 0.0146318 uA against the same figure (limit 0.35 uA).
+
+## Restarted capture
+
+The record run of the capture restarted by en (`make restart-capture`, schematic, commit 1c340a3) was repeated at tt with its largest step halved to 50 ps (`signoff sim build/restart/restart.toml restart_capture --corner tt --at step_scale=0.5`, on the same circuit before the delay generator's extraction was switched in). It gave transition code 141 and ready at 4.0637 us, as at 100 ps, so restart_error_lsb stayed at 0.5 LSB.

@@ -40,7 +40,7 @@ def main(table_path, image_path):
     bottom.plot(time * 1e6, column["v(xcore.vctrl)"])
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
-    top.set_title("Typical capture: loop lock from enable (schematic, tt)")
+    top.set_title("Typical capture: loop lock from enable (tt, delay generator extracted)")
     figure.tight_layout()
     figure.savefig(image_path)
 

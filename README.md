@@ -16,83 +16,85 @@ A StrongARM latch compares the probe with a reference from an 8-bit R-2R ladder,
 
 ## Status
 
-The whole macro runs as transistors from the schematics at tt, ss and ff, with the sequencer in Icarus through d_cosim. The sine capture reports code 141 at tt and ss and 140 at ff for a crest at 140.5 LSB, a capture restarted by en in the middle of a sweep reported the same on the circuit before this round's changes (doc/restart-capture.md, not rerun since), and the loop locks from above with no reversal. ft_vsdg is drawn in Magic and clean in DRC, LVS and extraction (signoff/vsdg.toml), but the macro's benches still simulate its schematic, with wire capacitance estimated from that extraction, because the drawn comparators add about 0.3 ns to t0. The loop gain and the replica's static error miss their rows at ss, where the V-to-I converter runs short of headroom, and the loop starting from half its lock value reverses once there. The delay INL misses 1.5 LSB at ff (1.82 LSB), and the replica span misses 2% in part of the mismatch samples. The real-number model is not built. Each of these, and every part not built yet, stands in signoff/pending with its figures and attempts, so the current verdict is SIGNOFF OPEN.
+The whole macro runs as transistors at tt, ss and ff, with the sequencer in Icarus through d_cosim and the delay generator simulated from its extraction. The sine capture reports code 141 at every corner for a crest at 140.5 LSB, and a capture restarted by en in the middle of a sweep reported the same in a record run on the schematic (doc/restart-capture.md). ft_vsdg is drawn in Magic and clean in DRC, LVS and extraction (signoff/vsdg.toml), and every bench that instantiates it simulates that extraction, with the parallel unit devices merged into one device each (scripts/merge_parallel.py). The loop locks from above with no reversal, from en, from 0 V and from half its lock value, and its static replica error stays within 7 ps. The loop gain misses its row at ss (0.138), where the V-to-I converter runs short of headroom, and the replica span misses 2% in 14 of 30 mismatch samples. The CI run takes 40 minutes on eight cores but 300 CPU minutes against 180. The real-number model is not built. Each of these, and every part not built yet, stands in signoff/pending with its figures and attempts, so the current verdict is SIGNOFF OPEN.
 
 | Block | Schematic | Corners closed | Drawn | Extracted in the macro's rows |
 |---|---|---|---|---|
 | front end (ft_bias, ft_pfe, ft_latch, ft_ladder) | yes | yes; at two crossings of doc/crossings.md the latch alone does not decide at the 0.62 V end of its input window, which the followers do not reach there | no | no |
-| delay generator (ft_vsdg and its cells) | yes | span match, and INL at ff, not met | yes, DRC and LVS clean | no |
-| loop (ft_pfd, ft_cp, ft_clkgen) | yes | loop gain, static error and one clamp start at ss not met | no | no |
+| delay generator (ft_vsdg and its cells) | yes | span match under mismatch not met | yes, DRC and LVS clean | yes, in every bench that instantiates ft_vsdg except the power bench |
+| loop (ft_pfd, ft_cp, ft_clkgen) | yes | loop gain at ss not met | no | no |
 | sequencer | SystemVerilog | synthesised and routed by the stock OpenROAD flow, no violation | routed | gate-level netlist in the power bench |
 | real-number model | no | | | |
 
 ## Results
 
-Every figure below is from the clean-clone .ci/run of 2026-12-21 (`signoff run signoff/fretrace.toml`), on the schematic, at the corners that each row names: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Mismatch rows give the worst, or the one sigma, of 30 samples at tt. Stretch rows are printed and gate nothing. The last column is the CPU time of the bench's run at tt, ss and ff in minutes, as scripts/cpu_watch.py printed it in the same run (the sum of the samples for a mismatch bench, and only the corners that a bench's rows name). A bench's rows share its run. These CPU times were taken with eight runs at a time on this machine's eight logical cores, which inflates them: the sine alone took 10.1 CPU minutes with three runs side by side. The whole run took 36 minutes and 242 CPU minutes, over the 180 that CI allows (signoff/pending, cpu_budget).
+Every figure below is from the clean-clone .ci/run of 2026-12-21 on commit 78ba199 (`signoff run signoff/fretrace.toml`), at the corners that each row names: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). The view column says which netlist each bench simulated: the leaf blocks' schematics, and for the benches marked so the delay generator from its merged extraction (each run folder's cells.spice says 'ft_vsdg, extracted by the project'; signoff's own table calls these figures schematic, see signoff/pending). The power bench includes ft_core.spice directly and so simulates ft_vsdg's schematic with wire capacitance estimated from the extraction. Mismatch rows give the worst, or the one sigma, of 30 samples. Stretch rows are printed and gate nothing. The last column is the CPU time of the bench's run at tt, ss and ff in minutes, as scripts/cpu_watch.py printed it in the same run (the sum of the samples for a mismatch bench, and only the corners that a bench's rows name). A bench's rows share its run. These times were taken with eight runs at a time, which raises them by about half against a run alone (the timing bench takes about 9.5 CPU minutes a corner alone, doc/notes/bench-cost.md). The whole run took 40.4 minutes and 300 CPU minutes, over the 180 that CI allows (signoff/pending, cpu_budget).
 
 | Row | Limit | tt | ss | ff | View | Bench | CPU min |
 |---|---|---|---|---|---|---|---|
-| acquire_tt | at most 2 LSB | 0.500 |  |  | schematic | sine | 17.7/16.8/16.4 |
-| acquire | at most 2 LSB | 0.500 | 0.500 | 0.500 | schematic | sine | 17.7/16.8/16.4 |
-| delay_span | 9.7216 to 10.1184 ns | 9.87 | 9.90 | 9.92 | schematic | timing | 11.7/11.2/12.0 |
-| delay_inl | at most 1.5 LSB |  | 0.742 | 1.82 | schematic | timing | 11.7/11.2/12.0 |
-| delay_inl_1lsb (stretch) | at most 1.0 LSB |  | 0.742 | 1.82 | schematic | timing | 11.7/11.2/12.0 |
-| lock_time | at most 1.5 us | 0.576 | 0.586 | 0.576 | schematic | timing | 11.7/11.2/12.0 |
-| lock_monotonic | at most 0  | 0 | 0 | 0 | schematic | timing | 11.7/11.2/12.0 |
-| relock_time (stretch) | at most 0.3 us |  |  | 0.396 | schematic | power | 11.4 (tt), 12.9 (ff) |
-| ladder_dnl | at most 0.9 LSB | 0.666 worst of 30 |  |  | schematic | ladder | 7.5 |
-| probe_bandwidth | at least 1.0 GHz |  | 1.19 (temp=-40), 1.09 (temp=85) |  | schematic | probe_bw | under 0.1 |
-| comparator_offset (stretch) | reported mV | 7.45 one sigma of 30 |  |  | schematic | offset | 6.8 |
-| comparator_noise (stretch) | reported uV | 863 | 684 | 1006 | schematic | noise | 0.1/0.1/0.1 |
-| active_power | at most 2.0 mW | 1.83 |  |  | schematic | power | 11.4 (tt), 12.9 (ff) |
-| sleep_current | at most 2.0 uA |  |  | 0.105 | schematic | power | 11.4 (tt), 12.9 (ff) |
+| acquire_tt | at most 2 LSB | 0.500 |  |  | schematic, ft_vsdg extracted | sine | 19.0/18.9/18.5 |
+| acquire | at most 2 LSB | 0.500 | 0.500 | 0.500 | schematic, ft_vsdg extracted | sine | 19.0/18.9/18.5 |
+| delay_span | 9.7216 to 10.1184 ns | 9.97 | 9.90 | 9.99 | schematic, ft_vsdg extracted | timing | 15.7/14.5/15.3 |
+| delay_inl | at most 1.5 LSB |  | 0.930 | 1.17 | schematic, ft_vsdg extracted | timing | 15.7/14.5/15.3 |
+| delay_inl_1lsb (stretch) | at most 1.0 LSB |  | 0.930 | 1.17 | schematic, ft_vsdg extracted | timing | 15.7/14.5/15.3 |
+| lock_time | at most 1.5 us | 0.576 | 0.566 | 0.576 | schematic, ft_vsdg extracted | timing | 15.7/14.5/15.3 |
+| lock_monotonic | at most 0  | 0 | 0 | 0 | schematic, ft_vsdg extracted | timing | 15.7/14.5/15.3 |
+| relock_time (stretch) | at most 0.3 us |  |  | 0.396 | schematic | power | 11.2/12.8 |
+| ladder_dnl | at most 0.9 LSB | 0.666 worst of 30 |  |  | schematic | ladder | 6.5/6.1/4.0 |
+| probe_bandwidth | at least 1.0 GHz |  | 1.19 (temp=-40), 1.09 (temp=85) |  | schematic | probe_bw |  |
+| comparator_offset (stretch) | reported mV | 7.45 one sigma of 30 |  |  | schematic | offset | 6.5/6.2/5.9 |
+| comparator_noise (stretch) | reported uV | 863 | 684 | 1006 | schematic | noise | 0.0/0.1/0.1 |
+| active_power | at most 2.0 mW | 1.83 |  |  | schematic | power | 11.2/12.8 |
+| sleep_current | at most 2.0 uA |  |  | 0.105 | schematic | power | 11.2/12.8 |
 | model_agreement | at most 2 LSB | not built |  |  |  | model |  |
 | sequencer_bench | at most 0  | 0 |  |  | RTL, Icarus | sequencer |  |
 | sequencer_reset | at most 0  | 0 |  |  | RTL, Icarus | sequencer_reset |  |
 | sequencer_route | at most 0  | 0 |  |  | routed, OpenROAD | sequencer_flow |  |
 | sequencer_slack_slow | at least 0 ns | 1.02 |  |  | routed, OpenROAD | sequencer_flow |  |
 | sequencer_slack_fast | at least 0 ns | 0.151 |  |  | routed, OpenROAD | sequencer_flow |  |
+| ladder_dnl_corners | at most 0.9 LSB |  | 0.676 worst of 30 | 0.672 worst of 30 | schematic | ladder | 6.5/6.1/4.0 |
+| comparator_offset_corners (stretch) | reported mV |  | 8.10 one sigma of 30 | 6.89 one sigma of 30 | schematic | offset | 6.5/6.2/5.9 |
 | decision_margin | at least 0 ns | 1.01 | 0.534 | 1.11 | schematic | decide | 0.1/0.1/0.1 |
 | decision_window | at least 0 ns | 0.877 | 0.117 | 0.909 | schematic | decide_window | 0.0/0.0/0.0 |
 | latch_input_low | at least 0.62 V | 0.854 | 0.861 | 0.855 | schematic | decide | 0.1/0.1/0.1 |
 | latch_input_high | at most 1.42 V | 1.31 | 1.33 | 1.31 | schematic | decide | 0.1/0.1/0.1 |
 | ladder_step_settling | at most 0.5 LSB | 0.0045 | 0.018 | 0.00045 | schematic | ladder_step | 0.1/0.1/0.1 |
-| decision_after_reversal | at most 0  | 0 | 0 | 0 | schematic | history | 0.2/0.2/0.2 |
-| dc_probe_error | at most 0.5 LSB | 0.172 | 0.141 | 0.297 | schematic | dc_probe | 2.0/2.0/1.8 |
-| restart_decision | at most 0  | 0 | 0 | 0 | schematic | restart | 0.6/0.6/0.6 |
+| decision_after_reversal | at most 0  | 0 | 0 | 0 | schematic | history | 0.3/0.3/0.2 |
+| dc_probe_error | at most 0.5 LSB | 0.172 | 0.141 | 0.297 | schematic | dc_probe | 1.9/1.8/1.9 |
+| restart_decision | at most 0  | 0 | 0 | 0 | schematic | restart | 0.6/0.8/0.7 |
 | front_end_sleep | at most 0.35 uA | 0.00036 | 0.00017 | 0.015 | schematic | fe_sleep | 0.0/0.0/0.0 |
-| loop_gain | 0.2 to 0.6  | 0.377 | 0.157 | 0.588 | schematic | timing | 11.7/11.2/12.0 |
-| delay_t0 | 1 to 4 ns | 3.42 | 3.47 | 3.36 | schematic | timing | 11.7/11.2/12.0 |
-| unit_start | at most 1 % | 0.039 | 0.024 | 0.082 | schematic | timing | 11.7/11.2/12.0 |
-| static_error | -39 to 39 ps | -17.6 | -39.7 | 12.7 | schematic | timing | 11.7/11.2/12.0 |
-| static_error_fine (stretch) | -39 to 39 ps | -1.80 | 17.3 | -11.0 | schematic | loop_static | 4.8/4.7/4.6 |
-| sweep_shift (stretch) | reported ps | 24.7 | 37.3 | 65.5 | schematic | timing | 11.7/11.2/12.0 |
-| code_settling (stretch) | reported LSB | 0.472 | 0.207 | 0.500 | schematic | timing | 11.7/11.2/12.0 |
-| clamp_lock_zero | at most 1.5 us | 0.596 | 0.606 | 0.576 | schematic | loop_clamp | 9.8/9.5/10.6 |
-| clamp_monotonic_zero | at most 0  | 0 | 0 | 0 | schematic | loop_clamp | 9.8/9.5/10.6 |
-| clamp_lock_half | at most 1.5 us | 0.596 | 0.606 | 0.556 | schematic | loop_clamp | 9.8/9.5/10.6 |
-| clamp_monotonic_half | at most 0  | 0 | 1 | 0 | schematic | loop_clamp | 9.8/9.5/10.6 |
-| clock_hold_relock | at most 1.5 us | 0.291 | 0.221 | 0.251 | schematic | loop_hold | 7.8/7.5/8.5 |
-| clock_hold_monotonic | at most 0  | 0 | 0 | 0 | schematic | loop_hold | 7.8/7.5/8.5 |
-| ctcomp_spread | at most 65 ps | 17.5 | 11.6 | 11.7 | schematic | ctcomp | 2.2/3.0/3.0 |
-| converter_range | at least 28 uA | 68.0 | 32.4 | 108 | schematic | cp | 1.2/1.1/1.3 |
-| clamp_current | at least 28 uA | 44.9 | 28.2 | 50.4 | schematic | cp | 1.2/1.1/1.3 |
-| ceiling_current | at least 28 uA | 42.2 | 30.1 | 41.5 | schematic | cp | 1.2/1.1/1.3 |
-| pump_gain | 0.2 to 0.6  | 0.469 | 0.277 | 0.564 | schematic | cp | 1.2/1.1/1.3 |
-| vctrl_hold | -1 to 1 mV | -0.070 | -0.025 | -0.211 | schematic | cp | 1.2/1.1/1.3 |
-| loop_sleep | at most 0.35 uA | 0.030 | 0.039 | 0.032 | schematic | loop_sleep | 0.2/0.2/0.2 |
-| clkgen_runts | at most 0  | 0 | 0 | 0 | schematic | clkgen | 0.9/0.9/0.9 |
-| clkgen_asleep | at most 0  | 0 | 0 | 0 | schematic | clkgen | 0.9/0.9/0.9 |
-| clkgen_release | at least 5 ns | 9.93 | 9.86 | 9.94 | schematic | clkgen | 0.9/0.9/0.9 |
-| start_skew | -20 to 20 ps | -1.18 | 1.19 | 0.346 | schematic | clkgen | 0.9/0.9/0.9 |
-| done_sleeps | at most 0.18 V | 0.00071 | 0.00054 | 0.00087 | schematic | done | 0.8/0.7/0.7 |
-| vsdg_sleep | at most 250 nA | 0.475 | 0.325 | 15.3 | schematic | vsdg_sleep | 0.1/0.1/0.1 |
-| vsdg_line_inl | at most 1.5 LSB | 0.852 worst of 30 |  |  | schematic | vsdg_units | 7.4 |
-| vsdg_span_match | at most 2 % | 4.90 worst of 30 |  |  | schematic | vsdg_span | 4.0 |
-| vsdg_span_match_aim (stretch) | at most 0.5 % | 4.90 worst of 30 |  |  | schematic | vsdg_span | 4.0 |
-| vsdg_first_frame (stretch) | at most 0.1 LSB | 0.373 | 0.516 | 0.242 | schematic | vsdg_settle | 0.7/0.8/0.8 |
+| loop_gain | 0.2 to 0.6  | 0.385 | 0.138 | 0.546 | schematic, ft_vsdg extracted | timing | 15.7/14.5/15.3 |
+| delay_t0 | 1 to 4 ns | 3.76 | 3.94 | 3.71 | schematic, ft_vsdg extracted | timing | 15.7/14.5/15.3 |
+| unit_start | at most 1 % | 0.221 | 0.047 | 0.0099 | schematic, ft_vsdg extracted | timing | 15.7/14.5/15.3 |
+| static_error | -39 to 39 ps | 3.77 | 1.65 | -6.83 | schematic, ft_vsdg extracted | timing | 15.7/14.5/15.3 |
+| static_error_fine (stretch) | -39 to 39 ps | 3.68 | 18.1 | -3.14 | schematic, ft_vsdg extracted | loop_static | 5.1/5.0/5.2 |
+| sweep_shift (stretch) | reported ps | 36.5 | 32.9 | 30.1 | schematic, ft_vsdg extracted | timing | 15.7/14.5/15.3 |
+| code_settling (stretch) | reported LSB | 0.540 | 1.79 | 0.972 | schematic, ft_vsdg extracted | timing | 15.7/14.5/15.3 |
+| clamp_lock_zero | at most 1.5 us | 0.596 | 0.586 | 0.576 | schematic, ft_vsdg extracted | loop_clamp | 14.1/12.6/14.1 |
+| clamp_monotonic_zero | at most 0  | 0 | 0 | 0 | schematic, ft_vsdg extracted | loop_clamp | 14.1/12.6/14.1 |
+| clamp_lock_half | at most 1.5 us | 0.596 | 0.586 | 0.556 | schematic, ft_vsdg extracted | loop_clamp | 14.1/12.6/14.1 |
+| clamp_monotonic_half | at most 0  | 0 | 0 | 0 | schematic, ft_vsdg extracted | loop_clamp | 14.1/12.6/14.1 |
+| clock_hold_relock | at most 1.5 us | 0.212 | 0.202 | 0.252 | schematic, ft_vsdg extracted | loop_hold | 9.7/9.0/10.1 |
+| clock_hold_monotonic | at most 0  | 0 | 0 | 0 | schematic, ft_vsdg extracted | loop_hold | 9.7/9.0/10.1 |
+| ctcomp_spread | at most 65 ps | 16.1 | 10.0 | 16.9 | schematic | ctcomp | 2.6/3.0/2.6 |
+| converter_range | at least 28 uA | 68.0 | 32.4 | 108 | schematic | cp | 1.4/1.3/1.3 |
+| clamp_current | at least 28 uA | 44.9 | 28.2 | 50.4 | schematic | cp | 1.4/1.3/1.3 |
+| ceiling_current | at least 28 uA | 42.2 | 30.1 | 41.5 | schematic | cp | 1.4/1.3/1.3 |
+| pump_gain | 0.2 to 0.6  | 0.469 | 0.277 | 0.564 | schematic | cp | 1.4/1.3/1.3 |
+| vctrl_hold | -1 to 1 mV | -0.070 | -0.025 | -0.211 | schematic | cp | 1.4/1.3/1.3 |
+| loop_sleep | at most 0.35 uA | 0.030 | 0.039 | 0.032 | schematic | loop_sleep | 0.1/0.1/0.2 |
+| clkgen_runts | at most 0  | 0 | 0 | 0 | schematic | clkgen | 0.8/0.8/0.8 |
+| clkgen_asleep | at most 0  | 0 | 0 | 0 | schematic | clkgen | 0.8/0.8/0.8 |
+| clkgen_release | at least 5 ns | 9.93 | 9.86 | 9.94 | schematic | clkgen | 0.8/0.8/0.8 |
+| start_skew | -20 to 20 ps | -1.18 | 1.19 | 0.346 | schematic | clkgen | 0.8/0.8/0.8 |
+| done_sleeps | at most 0.18 V | 0.00071 | 0.00054 | 0.00087 | schematic | done | 0.6/0.8/0.7 |
+| vsdg_sleep | at most 250 nA | 0.617 | 0.557 | 15.5 | schematic, ft_vsdg extracted | vsdg_sleep | 0.2/0.2/0.1 |
+| vsdg_line_inl | at most 1.5 LSB | 0.852 worst of 30 |  |  | schematic | vsdg_units | 7.2 |
+| vsdg_span_match | at most 2 % | 4.99 worst of 30 |  |  | schematic | vsdg_span | 4.6 |
+| vsdg_span_match_aim (stretch) | at most 0.5 % | 4.99 worst of 30 |  |  | schematic | vsdg_span | 4.6 |
+| vsdg_first_frame (stretch) | at most 0.1 LSB | 0.495 | 2.67 | 0.979 | schematic, ft_vsdg extracted | vsdg_settle | 1.3/1.0/0.9 |
 
-Outside CI, the records below add the crossings of the specification's ranges (doc/crossings.md), a capture restarted by en at tt, ss and ff (doc/restart-capture.md, 0.5 LSB at each) and ten mismatch samples of the timing bench (doc/timing-mismatch.md). Each names the commit whose circuit it ran on, and none was rerun after the ramp sources went back to 8 by 1 um. doc/datasheet.md gives the operation, timing and the main figures, doc/design_review.rst the review findings with the rows that cover them, doc/vsdg_layout.md the delay generator's layout, and doc/notes/ one note for each design failure met on the way, with its cause and fix.
+Outside CI, the records below add the crossings of the specification's ranges (doc/crossings.md, every row met at every crossing except the latch alone at the ends of its input window at two of them, and the stretch INL of 1 LSB), a capture restarted by en at tt, ss and ff (doc/restart-capture.md, 0.5 LSB at each) and ten mismatch samples of the timing bench (doc/timing-mismatch.md, where the replica's static error spreads by 79 ps one sigma and the span leaves its window in 3 of 10 samples). Each names the commit whose circuit it ran on. All three ran on the schematic before the delay generator's extraction and its smaller comparator sense inverter were switched in, and were not rerun after. doc/datasheet.md gives the operation, timing and the main figures, doc/design_review.rst the review findings with the rows that cover them, doc/vsdg_layout.md the delay generator's layout and its extraction, and doc/notes/ one note for each design failure met on the way, with its cause and fix.
 
 ## Sign-off
 
@@ -153,7 +155,7 @@ The configuration pins must stay still while en is high. ready rises once for ev
 | ft_pfd | xschem | phase-frequency detector with frame clear and the clamp flag |
 | ft_cp | xschem | charge pump on a 1.6 pF hold capacitor, clamp to the maximum current of a converter replica, V-to-I converter |
 | ft_clkgen | xschem | clock gate, core enable synchronizer, divide by two, ramp and latch phases, pump start delay |
-| ft_vsdg | SPICE, Magic | three ramps and a dummy, the unit arrays and three comparators; drawn by layout/ft_vsdg.tcl (doc/vsdg_layout.md) |
+| ft_vsdg | SPICE, Magic | three ramps and a dummy, the unit arrays and three comparators; drawn by layout/ft_vsdg.tcl and extracted by `make extract` (doc/vsdg_layout.md) |
 | ft_core | SPICE | every analog block and the clock generator |
 | ft_sequencer | SystemVerilog | acquisition sequencer, clocked by fclk; synthesised by Yosys onto sky130_fd_sc_hd and taken through the stock OpenROAD flow |
 

@@ -34,28 +34,28 @@ t0 is the time for a ramp to cross the base threshold plus the comparator delay,
 ## Electrical characteristics
 
 
-Every figure is from the schematic, with wire capacitance estimated from the delay generator's extraction elsewhere, from the clean-clone CI run of 2026-12-21 (`signoff run signoff/fretrace.toml`). The whole-macro figures come with the sequencer in Icarus through d_cosim. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Mismatch figures are the worst, or the one sigma, of 30 samples at tt.
+Every figure is from the clean-clone CI run of 2026-12-21 on commit 78ba199 (`signoff run signoff/fretrace.toml`). The front end, the loop and the clock generator are simulated from their schematics. The delay generator is simulated from its extraction (capacitance only, parallel unit devices merged) in the sine, timing and loop benches, and from its schematic with wire capacitance estimated from that extraction in the power bench and in the block benches of its cells. The whole-macro figures come with the sequencer in Icarus through d_cosim. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Mismatch figures are the worst, or the one sigma, of 30 samples.
 
 | Parameter | Condition | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|---|
 | Transition code against the crest | 60 mVpp, 100 MHz sine through 50 ohm, delay code 37, 16 reference codes | 2 LSB or less | 0.500 LSB | 0.500 LSB | 0.500 LSB | sine |
-| Delay span, code 0 to 127 | after lock | 9.72 to 10.12 ns | 9.87 ns | 9.90 ns | 9.92 ns | timing |
-| Delay INL, endpoint fit | codes 0 to 120 in steps of 8, and 127 | 1.5 LSB or less at ss and ff | | 0.742 LSB | 1.82 LSB | timing |
-| Code 0 delay (t0) | after lock | 1 to 4 ns | 3.42 ns | 3.47 ns | 3.36 ns | timing |
-| Lock time | from en, replica error within 2% of the period | 1.5 us or less | 0.576 us | 0.586 us | 0.576 us | timing |
+| Delay span, code 0 to 127 | after lock, extracted | 9.72 to 10.12 ns | 9.97 ns | 9.90 ns | 9.99 ns | timing |
+| Delay INL, endpoint fit | codes 0 to 120 in steps of 8, and 127, extracted | 1.5 LSB or less at ss and ff | | 0.930 LSB | 1.17 LSB | timing |
+| Code 0 delay (t0) | after lock, extracted | 1 to 4 ns | 3.76 ns | 3.94 ns | 3.71 ns | timing |
+| Lock time | from en, replica error within 2% of the period | 1.5 us or less | 0.576 us | 0.566 us | 0.576 us | timing |
 | Reversals before lock | from en | none | 0 | 0 | 0 | timing |
-| Loop gain per frame | near lock | 0.2 to 0.6 | 0.377 | 0.157 | 0.588 | timing |
-| Replica error after lock | mean of five frames | 39 ps or less | -17.6 ps | -39.7 ps | 12.7 ps | timing |
+| Loop gain per frame | near lock | 0.2 to 0.6 | 0.385 | 0.138 | 0.546 | timing |
+| Replica error after lock | mean of five frames | 39 ps or less | 3.8 ps | 1.6 ps | -6.8 ps | timing |
 | Relock after 10 us asleep | | 0.3 us or less (aim) | | | 0.396 us | power |
-| Ladder DNL | 30 mismatch samples | 0.9 LSB or less | 0.666 LSB worst | | | ladder |
+| Ladder DNL | 30 mismatch samples | 0.9 LSB or less | 0.666 LSB worst | 0.676 LSB worst | 0.672 LSB worst | ladder |
 | Probe bandwidth | probe at 0.5 V, into the latch's held node | 1 GHz or more at ss, -40 and 85 C | | 1.19 GHz at -40 C, 1.09 GHz at 85 C | | probe_bw |
 | Latch decision margin | code 127, one LSB of overdrive, before the 14.5 ns reset | 0 ns or more | 1.01 ns | 0.534 ns | 1.11 ns | decide |
 | Latch input range | probe 0 to 0.5 V | 0.62 to 1.42 V | 0.854 V to 1.31 V | 0.861 V to 1.33 V | 0.855 V to 1.31 V | decide |
 | DC probe error | probe near 0 V and 0.5 V, deciding every frame | 0.5 LSB or less | 0.172 LSB | 0.141 LSB | 0.297 LSB | dc_probe |
-| Comparator offset, one sigma | 30 mismatch samples | reported, aim 6 mV | 7.45 mV | | | offset |
+| Comparator offset, one sigma | 30 mismatch samples | reported, aim 6 mV | 7.45 mV | 8.10 mV | 6.89 mV | offset |
 | Comparator noise, input-referred | estimate from .noise | reported, aim 0.6 mV | 863 uV | 684 uV | 1006 uV | noise |
-| CT comparator delay spread | thresholds 0.08 to 0.70 V, driven from ft_ramp | 65 ps or less | 17.5 ps | 11.6 ps | 11.7 ps | ctcomp |
-| Replica span against the main line | 30 mismatch samples, worst | 2% or less | 4.90 % worst | | | vsdg_span |
+| CT comparator delay spread | thresholds 0.08 to 0.70 V, driven from ft_ramp | 65 ps or less | 16.1 ps | 10.0 ps | 16.9 ps | ctcomp |
+| Replica span against the main line | 30 mismatch samples, worst | 2% or less | 4.99 % worst | | | vsdg_span |
 | Active power | acquiring | 2.0 mW or less | 1.83 mW | | | power |
 | Sleep current | every supply and input pin, ff, 85 C | 2 uA or less | | | 0.105 uA | power |
 
@@ -65,21 +65,18 @@ The datasheet's plots and the full list of rows, with each bench's CPU time, are
 
 ![Loop lock in the typical capture](plots/capture_lock.png)
 
-The plot is made by scripts/plot_capture.py (`make plots`) from the sine bench's table (sine.dat) of the clean-clone CI run of 2026-12-21 at tt, on the schematic. vctrl holds its start value until the clamp frame at about 0.4 us pulls it to the maximum current; before that frame the plotted error pairs edges of different frames and means nothing. From the clamp frame the replica error falls with no reversal and stays near zero once locked, and vctrl is held after the capture ends.
+The plot is made by scripts/plot_capture.py (`make plots`) from the sine bench's table (sine.dat) of the clean-clone CI run of 2026-12-21 on commit 78ba199 at tt, with the delay generator simulated from its extraction. vctrl holds its start value until the clamp frame at about 0.4 us pulls it to the maximum current; before that frame the plotted error pairs edges of different frames and means nothing. From the clamp frame the replica error falls with no reversal and stays near zero once locked, and vctrl is held after the capture ends.
 
 ![ft_vsdg layout](plots/ft_vsdg_layout.png)
 
-The delay generator as drawn by layout/ft_vsdg.tcl (`make layout-plot`), 3.18e5 um2, clean in DRC and LVS (signoff/vsdg.toml).
+The delay generator as drawn by layout/ft_vsdg.tcl (`make layout-plot`), 3.21e5 um2, clean in DRC and LVS (signoff/vsdg.toml).
 
 ## Not met
 
 | Figure | Best so far | Cause |
 |---|---|---|
-| Loop gain at ss | 0.157 (0.2 needed) | the V-to-I converter's pfet diode runs into triode at the lock current at ss and -40 C |
-| Replica error after lock at ss | -39.7 ps (39 ps allowed) | the low loop gain at ss leaves the loop still settling when the sweep starts |
-| Reversals from half the lock value at ss | 1 (none allowed) | found in the loop_clamp bench at ss, with the low loop gain there; not analysed yet |
-| Delay INL at ff | 1.82 LSB (1.5 LSB allowed) | not found yet; the first-frame error at ff is also the largest |
-| Replica span against the main line under mismatch | 4.90 % worst (2% allowed) | offsets of the replica comparators and mismatch of the ramp sources, untrimmed |
+| Loop gain at ss | 0.138 (0.2 needed) | the V-to-I converter's pfet diode runs into triode at the lock current at ss and -40 C |
+| Replica span against the main line under mismatch | 4.99 % worst (2% allowed) | offsets of the replica comparators and mismatch of the ramp sources, untrimmed |
 | Comparator offset and noise | 7.45 mV and 863 uV (aims 6 mV and 0.6 mV) | see below |
 
 ## Comparator offset and noise
@@ -108,4 +105,4 @@ kT/C on the 30 fF held nodes alone is 0.52 mV at tt, and the held-node pole is s
 
 ## Power-down
 
-While en is low, and after a capture has ended, every bias is off, ibias and the ladder are open, the clock is gated at its first gate, and the loop's control voltage is held on its capacitor, so that a new capture starts near lock. The charge pump's source nodes are held at the rails in sleep, so that no pump tail finishes on the hold capacitor at the wake-up. A capture restarted by en in the middle of a sweep gave the same result as an uninterrupted one on the circuit before the latest front-end, loop and delay generator changes (doc/restart-capture.md); it has not been rerun since.
+While en is low, and after a capture has ended, every bias is off, ibias and the ladder are open, the clock is gated at its first gate, and the loop's control voltage is held on its capacitor, so that a new capture starts near lock. The charge pump's source nodes are held at the rails in sleep, so that no pump tail finishes on the hold capacitor at the wake-up. A capture restarted by en in the middle of a sweep gave the same result as an uninterrupted one at tt, ss and ff in a record run on the schematic (doc/restart-capture.md), made before the delay generator's extraction and its smaller comparator sense inverter were switched in.

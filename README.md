@@ -16,7 +16,7 @@ A StrongARM latch compares the probe with a reference from an 8-bit R-2R ladder,
 
 ## Status
 
-The whole macro runs as transistors at tt, ss and ff, with the sequencer in Icarus through d_cosim and the delay generator simulated from its extraction. The sine capture reports code 141 at every corner for a crest at 140.5 LSB, and a capture restarted by en in the middle of a sweep reported the same in a record run on the schematic (doc/restart-capture.md). ft_vsdg is drawn in Magic and clean in DRC, LVS and extraction (signoff/vsdg.toml), and every bench that instantiates it simulates that extraction, with the parallel unit devices merged into one device each (scripts/merge_parallel.py). The loop locks from above with no reversal, from en, from 0 V and from half its lock value, and its static replica error stays within 7 ps. The loop gain misses its row at ss (0.138), where the V-to-I converter runs short of headroom, and the replica span misses 2% in 14 of 30 mismatch samples. The CI run takes 40 minutes on eight cores but 300 CPU minutes against 180. The real-number model is not built. Each of these, and every part not built yet, stands in signoff/pending with its figures and attempts, so the current verdict is SIGNOFF OPEN.
+The whole macro runs as transistors at tt, ss and ff, with the sequencer in Icarus through d_cosim and the delay generator simulated from its extraction. The sine capture reports code 141 at every corner for a crest at 140.5 LSB, and a capture restarted by en in the middle of a sweep reported the same in a record run on the schematic (doc/restart-capture.md). ft_vsdg is drawn in Magic and clean in DRC, LVS and extraction (signoff/vsdg.toml), and every bench that instantiates it, apart from the power bench, simulates that extraction, with the parallel unit devices merged into one device each (scripts/merge_parallel.py). The loop locks from above with no reversal, from en, from 0 V and from half its lock value, and its static replica error stays within 7 ps. The loop gain misses its row at ss (0.138), where the V-to-I converter runs short of headroom, and the replica span misses 2% in 14 of 30 mismatch samples. The CI run takes 40 minutes on eight cores but 300 CPU minutes against 180. The real-number model is not built. Each of these, and every part not built yet, stands in signoff/pending with its figures and attempts, so the current verdict is SIGNOFF OPEN.
 
 | Block | Schematic | Corners closed | Drawn | Extracted in the macro's rows |
 |---|---|---|---|---|

@@ -63,7 +63,7 @@ signoff/vsdg.toml (kind analog) holds the block with the threshold line row (ben
 
 spice/ft_vsdg.spice keeps the wire estimates from this extraction, each net's capacitance lumped to vss, for the `--schematic` runs. The layout is compared with a copy without them.
 
-The timing bench (`signoff sim signoff/fretrace.toml timing --corner C`, extracted, and with `--schematic`) gives the following. The extracted runs use the final layout and the sense inverter at 0.42/0.25 um, and so do the schematic runs.
+The timing bench (`signoff sim signoff/fretrace.toml timing --corner C`, extracted, and with `--schematic`) gives the following. The extracted runs use the final layout and the sense inverter at 0.42/0.25 um, and so do the schematic runs. These runs, and the loop runs below, used the loop decks' default truncation tolerance; with the tolerance of 1 that the decks now set (doc/notes/bench-cost.md), the clean-clone CI run of 2026-12-21 on commit 78ba199 gave on the extracted netlist a span of 9.97, 9.90 and 9.99 ns, an INL of 0.93 LSB at ss and 1.17 LSB at ff, t0 of 3.76, 3.94 and 3.71 ns, a loop gain of 0.385, 0.138 and 0.546 and a static error of 3.8, 1.6 and -6.8 ps at tt, ss and ff.
 
 | Figure | Limit | Extracted, tt | ss | ff | Schematic, tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -79,6 +79,6 @@ On the extracted netlist, loop_clamp (`signoff sim signoff/fretrace.toml loop_cl
 
 loop_gain at ss is low in both views, as before. At ff the schematic's 0.642 exceeds the limit, while the extracted netlist gives 0.560. The same schematic run with the sense inverter at its former 0.84/0.5 um gave 0.561 at ff, with a static error of -40.9 ps and t0 of 3.408 ns, so the faster comparator raises the loop gain on the schematic. Why it does was not analysed.
 
-vsdg_sleep on the extracted netlist gives 0.62, 0.56 and 15.5 nA at tt, ss and ff (0.55, 0.46 and 15.4 nA with `--schematic`). The stretch row vsdg_first_frame (benches/vsdg_settle.sp) gives 0.49, 2.67 and 0.98 LSB at tt, ss and ff on the extracted netlist, against 0.37, 0.52 and 0.24 LSB in the last CI record on the schematic. The other benches that include ft_vsdg (power, sine and the restart and capture records) have not been run on it.
+vsdg_sleep on the extracted netlist gives 0.62, 0.56 and 15.5 nA at tt, ss and ff (0.55, 0.46 and 15.4 nA with `--schematic`). The stretch row vsdg_first_frame (benches/vsdg_settle.sp) gives 0.49, 2.67 and 0.98 LSB at tt, ss and ff on the extracted netlist, against 0.37, 0.52 and 0.24 LSB in the last CI record on the schematic. The sine capture runs on it in CI (0.5 LSB at tt, ss and ff in the same run). The power bench includes spice/ft_core.spice directly and so keeps the schematic with the wire estimates, and the restart, crossing and timing-mismatch records ran on the schematic before this change.
 
 Before the merged extraction, the timing bench on Magic's extraction with every unit its own device took 955 CPU s at tt. On the merged extraction of the earlier layout it took 414 s, although that run gave no figures (see the note on the bias shield). The comparator output is described in its own note.

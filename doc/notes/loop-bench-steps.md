@@ -40,3 +40,5 @@ The static error is also read from a short bench, loop_static (benches/loop_stat
 | 50 ps, 12.5 ps | +0.7 ps | 0.0 ps | 322 s |
 
 Both runs are at tt on the schematic, the first `signoff sim signoff/fretrace.toml loop_static --corner tt --schematic`, the second the same deck with both tran lines halved, run by ngspice on the netlists that signoff wrote. Halving moves the figure by 0.9 ps, under a tenth of the 39 ps limit. An earlier form of the bench (15 frames, before the change in static-error-dn-tail.md) read 39.9, 40.4 and 41.1 ps with its second run at 50, 25 and 12.5 ps. At ss the last five frames are still 4.0 ps above the five before them, and a run of 30 frames settles 2 ps higher (15.0 ps in frame 30). The bench takes 187 to 219 CPU seconds a corner.
+
+The loop decks later moved to a truncation tolerance of 1, after which the timing bench itself holds the static error to a few picoseconds at every corner and moves it by 1.3 ps when its step is halved at ss (doc/notes/bench-cost.md). loop_static still reads about 18 ps at ss against 1.6 ps in the timing bench, for the reason above that was not found.

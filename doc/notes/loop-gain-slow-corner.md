@@ -58,3 +58,5 @@ Not fixed after three attempts. The schematic stays as on main, and loop_gain st
 
 
 The ramp sources are back at 8 by 1 um, with Mg1 (see the note on the span mismatch), so the three attempts above were made on a converter stack one step harder at ss than the one now built.
+
+The figures above were taken with the loop decks' default truncation tolerance. With the tolerance of 1 that the decks now set, the CI run of 2026-12-21 on commit 78ba199 gave 0.385, 0.138 and 0.546 at tt, ss and ff on the extracted delay generator, so the gain at ss is still short for the headroom reason above (doc/notes/bench-cost.md).

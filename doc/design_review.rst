@@ -123,3 +123,7 @@ The plan was reviewed against the requirements before any circuit was designed (
      - moderate
      - Benches share no results, so the model bench runs benches/sine.sp itself. Its block runs take 4.5 to 6.6 CPU minutes a corner.
      - The model bench's CPU lines and doc/notes/model-bench-cost.md; the total stands in signoff/pending, cpu_budget.
+   * - t0's origin, the references' drive and en at power-up were unstated.
+     - minor
+     - t0 counts from the ramp release; references need 50 ohm or less; en low after power-up.
+     - Datasheet pin table, Start and lock, Frame timing.

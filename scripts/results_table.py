@@ -12,6 +12,8 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss", "ff")
 CPU_LINE = re.compile(r"^(\w+)\s+(\S+)\s+(\d+)\s+([\d.]+)\s+([\d.]+)\s*$")
+# what a row counts from, where its name alone would mislead a reader
+ROW_NOTES = {"delay_t0": "from the ramp release"}
 
 
 def load(path):
@@ -136,7 +138,9 @@ def main():
         times = "/".join(number(cpu[bench][corner]) if corner in cpu.get(bench, {}) else "-" for corner in CORNERS)
         if times == "-/-/-":
             times = ""
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        notes = [ROW_NOTES[row["name"]]] if row["name"] in ROW_NOTES else []
+        notes += ["stretch"] if row.get("stretch") else []
+        name = row["name"] + (f" ({', '.join(notes)})" if notes else "")
         print(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {view(arguments.spec, bench)} | {bench} | {times} |")
     return 0
 

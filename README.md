@@ -64,7 +64,7 @@ Every figure below is from the clean-clone .ci/run of 2026-12-21 on commit b1967
 | restart_decision | at most 0 | 0 | 0 | 0 | schematic | restart | 0.610/0.620/0.630 |
 | front_end_sleep | at most 0.35 uA | 0.00036 | 0.00017 | 0.015 | schematic | fe_sleep | 0.010/0.020/0.020 |
 | loop_gain | 0.2 to 0.6 | 0.388 | 0.142 | 0.549 | schematic, ft_vsdg extracted | timing | 12.3/10.7/12.7 |
-| delay_t0 | 1 to 4 ns | 3.76 | 3.94 | 3.71 | schematic, ft_vsdg extracted | timing | 12.3/10.7/12.7 |
+| delay_t0 (from the ramp release) | 1 to 4 ns | 3.76 | 3.94 | 3.71 | schematic, ft_vsdg extracted | timing | 12.3/10.7/12.7 |
 | unit_start | at most 1 % | 0.110 | 0.138 | 0.047 | schematic, ft_vsdg extracted | timing | 12.3/10.7/12.7 |
 | static_error | -39 to 39 ps | 4.01 | -1.82 | -5.99 | schematic, ft_vsdg extracted | timing | 12.3/10.7/12.7 |
 | sweep_shift (stretch) | reported | 37.1 | 34.5 | 32.9 | schematic, ft_vsdg extracted | timing | 12.3/10.7/12.7 |
@@ -130,9 +130,9 @@ Runs too long for CI are make targets whose results are committed in doc/ with t
 |---|---|---|
 | probe | analog in | probed node, 0 to 0.5 V, one gate only |
 | clk | in | 100 MHz reference clock, rail to rail, duty 45 to 55% |
-| vrefp, vrefm | analog in | ladder ends, 200 mV apart, vrefm 0 to 0.3 V |
+| vrefp, vrefm | analog in | ladder ends, 200 mV apart, vrefm 0 to 0.3 V; each driven from 50 ohm or less, since the ladder draws a current that depends on the code |
 | ibias | analog in | 10 uA sunk into the macro, open in power-down |
-| en | in | high acquires, low powers down and resets the core and the sequencer |
+| en | in | high acquires, low powers down and resets the core and the sequencer; en must be low after the supply is up, before the first capture |
 | cfg_delay[6:0], cfg_points[6:0] | in | first delay code, and the number of delay codes less one |
 | cfg_ref[7:0], cfg_span | in | first reference code, and a window of 16 codes (0) or of every code up to 255 (1) |
 | cmp | out | comparator bit of the latest frame |

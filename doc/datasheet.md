@@ -8,9 +8,9 @@ Fretrace is an equivalent-time waveform monitor for SKY130 serial-link and optic
 |---|---|---|
 | probe | analog in | the probed node, 0 to 0.5 V; it drives one gate only |
 | clk | in | 100 MHz reference clock, rail to rail, duty 45 to 55% |
-| vrefp, vrefm | analog in | ladder ends, 200 mV apart, vrefm 0 to 0.3 V |
+| vrefp, vrefm | analog in | ladder ends, 200 mV apart, vrefm 0 to 0.3 V; each driven from 50 ohm or less, since the ladder draws a current that depends on the code |
 | ibias | analog in | 10 uA sunk into the macro, open in power-down |
-| en | in | high acquires; low powers down and resets the core and the sequencer |
+| en | in | high acquires; low powers down and resets the core and the sequencer; en must be low after the supply is up, before the first capture |
 | cfg_delay[6:0] | in | first delay code |
 | cfg_points[6:0] | in | number of delay codes in the capture, less one |
 | cfg_ref[7:0] | in | first reference code of the window |
@@ -26,7 +26,7 @@ The cfg pins are read directly and must not change while en is high.
 
 ### Start and lock
 
-A capture starts when en rises. While en is low the clock is gated at its first gate, so the first clock edges after en reach only held logic. The core enable is released through a two-stage synchronizer on the gated clock. The bias and the unit current line then start, and the charge pump waits sixteen frames before it acts.
+A capture starts when en rises. en must be low after the supply is up, before the first capture: done, which keeps the core asleep, is cleared only while en is low, and a flip-flop's state at power-up is undefined. While en is low the clock is gated at its first gate, so the first clock edges after en reach only held logic. The core enable is released through a two-stage synchronizer on the gated clock. The bias and the unit current line then start, and the charge pump waits sixteen frames before it acts.
 
 The delay loop compares two replica ramps. Replica A fires when its ramp crosses the threshold of 128 unit currents, replica B crosses the base threshold one period later, and the phase detector moves vctrl until the two edges coincide. In any frame in which replica A has not fired by the clear at 15 ns, a clamp pulls vctrl to the maximum ramp current, so the loop approaches lock from above from any start and locks without a reversal. From vctrl at 0 V the loop locks in about 0.6 us at every corner.
 
@@ -50,18 +50,18 @@ After the ready of the last delay code the sequencer raises done and the core sl
 
 ## Frame timing
 
-A frame is two clock periods (20 ns). Times are from the rising clock edge that starts the frame.
+A frame is two clock periods (20 ns). Times are from the release of the main ramp, which lags the rising edge of clk at the pin by the clock generator's delay. That delay is not characterised in this datasheet. Replica B's release lags its own clk edge by the same delay, to within the start skew (1.2 ps or less at tt, ss and ff, clkgen bench, CI run on commit b1967e4, schematic). The resets at 15 ns and 25 to 30 ns are placed at the clock's nominal edges; their own lag behind clk was not measured apart.
 
 | Time | Event |
 |---|---|
-| 0 | fclk rises, the main and replica A ramps are released, the sequencer registers cmp and issues new codes |
+| 0 | the main and replica A ramps are released; fclk, from the same clk edge, rises, and the sequencer registers cmp and issues new codes |
 | t0 + n x 78.125 ps | the main comparator fires at delay code n, the latch decides and cmp updates |
 | 10 ns | replica B is released |
 | 10 ns + t0 | replicas A and B fire together when the loop is locked |
 | 15 ns | the main and replica A ramps are reset, the phase detector is cleared, and the code latches are open until 20 ns |
 | 25 to 30 ns | replica B is reset |
 
-t0 is the time for a ramp to cross the base threshold plus the comparator delay, between 3.7 and 4.0 ns. A result returns two frames after its codes are issued. A capture of one point with a 16-code window takes the 1.6 us hold-off plus at most 34 frames (0.68 us).
+t0 is the time from the ramp release for a ramp to cross the base threshold plus the comparator delay, between 3.7 and 4.0 ns. A result returns two frames after its codes are issued. A capture of one point with a 16-code window takes the 1.6 us hold-off plus at most 34 frames (0.68 us).
 
 ## Electrical characteristics
 
@@ -73,7 +73,7 @@ Every figure is from the clean-clone CI run of 2026-12-21 on commit b1967e4 (`si
 | Model against transistors | transition code of the same capture | 2 LSB or less | 0 LSB | 0 LSB | 0 LSB | model, schematic, ft_vsdg extracted | model |
 | Delay span, code 0 to 127 | after lock | 9.72 to 10.12 ns | 9.97 ns | 9.89 ns | 9.99 ns | ft_vsdg extracted | timing |
 | Delay INL, endpoint fit | codes 0 to 120 in steps of 8, and 127 | 1.5 LSB or less at ss and ff | | 0.96 LSB | 1.17 LSB | ft_vsdg extracted | timing |
-| Code 0 delay (t0) | after lock | 1 to 4 ns | 3.76 ns | 3.94 ns | 3.71 ns | ft_vsdg extracted | timing |
+| Code 0 delay (t0) | after lock, from the ramp release | 1 to 4 ns | 3.76 ns | 3.94 ns | 3.71 ns | ft_vsdg extracted | timing |
 | Lock time | from en with vctrl at 0 V, replica error within 2% of the period | 1.5 us or less | 0.596 us | 0.586 us | 0.576 us | ft_vsdg extracted | timing |
 | Reversals before lock | from en | none | 0 | 0 | 0 | ft_vsdg extracted | timing |
 | Loop gain per frame | near lock | 0.2 to 0.6 | 0.388 | 0.142 | 0.549 | ft_vsdg extracted | timing |
@@ -129,7 +129,7 @@ The noise is about 1.1 LSB rms at each decision. The sequencer ends a delay code
 |---|---|---|
 | Loop gain at ss | 0.142 (0.2 needed) | the V-to-I converter's pfet diode runs into triode at the lock current at ss and -40 C |
 | Replica span against the main line under mismatch | 5.75 % at ss and 6.20 % at ff, worst of 30 (2% allowed) | offsets of the replica comparators and mismatch of the ramp sources, untrimmed |
-| Code 0 delay at the slow crossings | 4.08 ns at ss, 1.62 V, -40 C; 4.25 ns with passives low (4 ns allowed) | the extracted comparator wiring; a capture at code 127 at ss still reads the crest (doc/notes/t0-slow-crossings.md) |
+| Code 0 delay at the slow crossings, from the ramp release | 4.08 ns at ss, 1.62 V, -40 C; 4.25 ns with passives low (4 ns allowed) | the extracted comparator wiring; a capture at code 127 at ss still reads the crest (doc/notes/t0-slow-crossings.md) |
 | Comparator offset and noise | 7.45 mV and 863 uV at tt (aims 6 mV and 0.6 mV) | see Comparator offset and noise |
 | Relock after sleep (aim) | 0.396 us at ff (0.3 us) | the pump waits 16 frames after every release |
 | Delay INL within 1 LSB (aim) | 1.17 LSB at ff | comparator delay against threshold and the unit line's bow |

@@ -16,7 +16,7 @@ A StrongARM latch compares the probe with a reference from an 8-bit R-2R ladder,
 
 ## Status
 
-The whole macro runs as transistors at tt, ss and ff, with the sequencer in Icarus through d_cosim and the delay generator simulated from its extraction. The sine capture reports code 141 at every corner for a crest at 140.5 LSB, and so does a capture restarted by en in the middle of a sweep (doc/restart-capture.md). ft_vsdg is drawn in Magic and clean in DRC, LVS and extraction (signoff/vsdg.toml), and every bench that instantiates it, apart from the power bench, simulates that extraction, with the parallel unit devices merged into one device each (scripts/merge_parallel.py). The loop locks from above with no reversal, from 0 V, from half its typical lock value and after the clock stops for 0.5 us, and its static replica error stays within 6 ps. The real-number model (model/ft_model.sv) takes its parameters from block runs at each corner and gives the transistors' transition code at tt, ss and ff, and the sequencer's bench runs around it. The power bench simulates the sequencer's routed netlist. Four planted faults, two in circuits, one in the layout and one in the logic, are each caught. The loop gain misses its row at ss (0.142), where the V-to-I converter runs short of headroom, and the replica span misses 2% in 29 of 60 mismatch samples at ss and ff. The CI run took 25.3 minutes on eight cores and 156.3 CPU minutes on commit 5a2879b, within the 45 minutes and 180 CPU minutes of the budget, but 44 to 59 minutes and 273 to 341 CPU minutes in four earlier clean-clone runs of the same benches, as the machine's speed moved (signoff/pending, cpu_budget). Each of these stands in signoff/pending with its figures and attempts, so the current verdict is SIGNOFF OPEN.
+The whole macro runs as transistors at tt, ss and ff, with the sequencer in Icarus through d_cosim and the delay generator simulated from its extraction. The sine capture reports code 141 at every corner for a crest at 140.5 LSB, and so does a capture restarted by en in the middle of a sweep (doc/restart-capture.md). ft_vsdg is drawn in Magic and clean in DRC, LVS and extraction (signoff/vsdg.toml), and every bench that instantiates it, apart from the power bench, simulates that extraction, with the parallel unit devices merged into one device each (scripts/merge_parallel.py). The loop locks from above with no reversal, from 0 V, from half its typical lock value and after the clock stops for 0.5 us, and its static replica error stays within 6 ps. The real-number model (model/ft_model.sv) takes its parameters from block runs at each corner and gives the transistors' transition code at tt, ss and ff, and the sequencer's bench runs around it. The power bench simulates the sequencer's routed netlist. Four planted faults, two in circuits, one in the layout and one in the logic, are each caught. The loop gain misses its row at ss (0.142), where the V-to-I converter runs short of headroom, and the replica span misses 2% in 29 of 60 mismatch samples at ss and ff. The CI run took 25.3 minutes on eight cores and 156.3 CPU minutes on commit 5a2879b, within the 45 minutes and 180 CPU minutes of the budget, but 44 to 59 minutes and 273 to 341 CPU minutes in four earlier clean-clone runs with the same decks, as the machine's speed moved (signoff/pending, cpu_budget). Each of these stands in signoff/pending with its figures and attempts, so the current verdict is SIGNOFF OPEN.
 
 | Block | Schematic | Corners closed | Drawn | Extracted in the macro's rows |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ The whole macro runs as transistors at tt, ss and ff, with the sequencer in Icar
 
 ## Results
 
-Every figure below is from the clean-clone .ci/run of 2026-12-22 on commit 5a2879b (`signoff run signoff/fretrace.toml`); the run of 2026-12-21 on commit b1967e4, which the datasheet cites, gave the same figures, at the corners that each row names: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). The table is written by scripts/results_table.py from that run's values.csv and run folders. The view column says which netlist each bench simulated: the leaf blocks' schematics, and for the benches marked so the delay generator from its merged extraction (each run folder's cells.spice says 'ft_vsdg, extracted by the project'; signoff's own table calls these figures schematic, see signoff/pending). The power bench includes ft_core.spice directly, so it simulates ft_vsdg's schematic with wire capacitance estimated from the extraction, and the sequencer's routed netlist. The model bench compares the real-number model with the same sine capture on transistors. Mismatch rows give the worst, or the one sigma, of 30 samples. Stretch rows are printed and gate nothing. The last column is the CPU time of the bench's run at tt, ss and ff in minutes, as scripts/cpu_watch.py printed it in the same run (the sum of the samples for a mismatch bench, a dash where no row names the corner). A bench's rows share its run. These times were taken with eight runs at a time, which raises them by a third to a half against a run alone (doc/notes/bench-cost.md). The whole run took 25.3 minutes and 156.3 CPU minutes, within the 180 that CI allows; four earlier clean-clone runs of the same benches, on commits b1967e4 and 41f3303 and on two commits that did not land, took 44 to 59 minutes and 273 to 341 CPU minutes, so the budget holds only on a fast day of this machine (signoff/pending, cpu_budget).
+Every figure below is from the clean-clone .ci/run of 2026-12-22 on commit 5a2879b (`signoff run signoff/fretrace.toml`), at the corners that each row names: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). The run of 2026-12-21 on commit b1967e4, which the datasheet cites, gave the same figures. The table is written by scripts/results_table.py from that run's values.csv and run folders. The view column says which netlist each bench simulated: the leaf blocks' schematics, and for the benches marked so the delay generator from its merged extraction (each run folder's cells.spice says 'ft_vsdg, extracted by the project'; signoff's own table calls these figures schematic, see signoff/pending). The power bench includes ft_core.spice directly, so it simulates ft_vsdg's schematic with wire capacitance estimated from the extraction, and the sequencer's routed netlist. The model bench compares the real-number model with the same sine capture on transistors. Mismatch rows give the worst, or the one sigma, of 30 samples. Stretch rows are printed and gate nothing. The last column is the CPU time of the bench's run at tt, ss and ff in minutes, as scripts/cpu_watch.py printed it in the same run (the sum of the samples for a mismatch bench, a dash where no row names the corner). A bench's rows share its run. These times were taken with eight runs at a time, which raises them by a third to a half against a run alone (doc/notes/bench-cost.md). The whole run took 25.3 minutes and 156.3 CPU minutes, within the 180 that CI allows; four earlier clean-clone runs, on commits b1967e4 and 41f3303 and on two commits that did not land, took 44 to 59 minutes and 273 to 341 CPU minutes with the same decks (only the power bench's script and logic deck have changed since), so the budget holds only when the machine runs fast (signoff/pending, cpu_budget).
 
 | Row | Limit | tt | ss | ff | View | Bench | CPU min tt/ss/ff |
 |---|---|---|---|---|---|---|---|
